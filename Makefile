@@ -1,0 +1,28 @@
+# ============================================================================
+# Makefile  main job, tests, sign-off and sizing tables
+# ============================================================================
+CONFIG  := signoff/ocosh.toml
+PYTHON  := python3
+MAINOUT := build/main
+
+.PHONY: main test pytest signoff-run char
+
+# ---- whole circuit at typical ----
+main:
+	signoff sim $(CONFIG) step --corner tt --out $(MAINOUT)/step -j 2
+	signoff sim $(CONFIG) sfdr --corner tt --out $(MAINOUT)/sfdr -j 2
+
+# ---- tests, then the whole sign-off ----
+test: pytest signoff-run
+
+# pytest exits 5 when it collects nothing, and make stops on it like any failure
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff-run:
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+
+# ---- gm/ID, inverter and switch tables ----
+char:
+	$(PYTHON) char/run.py

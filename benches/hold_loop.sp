@@ -1,0 +1,127 @@
+Ocosh hold loop, differential loop gain and phase margin
+* ============================================================================
+* hold_loop.sp  loop gain of the hold configuration
+* ============================================================================
+.include ../netlist/ocosh.spice
+
+* ---- supplies and hold-phase levels ----
+vsup     vdd    0  {vdd}
+vvcmsrc  vcmsrc 0  {vcm}
+rvcm     vcmsrc vcm 50
+vp1      p1     0  0
+vp1b     p1b    0  {vdd}
+vp1e     p1e    0  0
+vp1eb    p1eb   0  {vdd}
+vp2      p2     0  {vdd}
+vp2b     p2b    0  0
+vpark    park   0  0
+vpd      pd     0  0
+
+* ---- inputs, held off by the open input switches ----
+vinsrc   insrc  0  {vcm}
+rinp     insrc  inp 50
+rinn     insrc  inn 50
+
+* ---- top level in hold, built from its own subcircuits ----
+xsidep   vdd 0 inp bpp tpp outp vcm p1 p1b p1e p1eb p2 p2b ocosh_side
+xsiden   vdd 0 inn bpn tpn outn vcm p1 p1b p1e p1eb p2 p2b ocosh_side
+xota     vdd 0 xinp xinn outp outn cmc vbcm ibias p1e ota
+xcmfb    vdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b park cmfb
+xbias    vdd 0 pd ibias bias
+xclp     outp   0   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcln     outn   0   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcvcm1   vcm    0   sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcvcm2   vcm    0   sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+cwoutp   outp   0   30f
+cwoutn   outn   0   30f
+cwvcm    vcm    0   30f
+cwcmc    cmc    0   30f
+cwvbcm   vbcm   0   30f
+cwibias  ibias  0   30f
+
+* ---- loop opening at the amplifier inputs ----
+* Each top plate reaches the input that inverts its own output through a
+* voltage source, and a current source feeds that input. Two AC runs, one
+* with each injection, give the loop gain with the true loading on both sides
+* of the cut (double injection). The two sides are driven in antiphase, so the
+* result is the differential loop gain.
+vinjp    xinp   tpn  dc 0 ac 1
+vinjn    xinn   tpp  dc 0 ac 1 180
+iinjp    0      xinp dc 0 ac 0
+iinjn    0      xinn dc 0 ac 0 180
+
+* ---- DC paths ----
+* The top plates float in hold and take VCM through 1 GH. CMC is a capacitive
+* node of the CMFB, tied through 1 GH to the output CM less (VCM - VBCM), the
+* charge that the refresh holds on each sense capacitor, so the output CM loop
+* is closed at DC. Both are open at every frequency judged (1 kHz and up).
+ltpp     tpp    vcm   1G
+ltpn     tpn    vcm   1G
+lop      outp   ocm   1G
+lon      outn   ocm   1G
+vshift   ocm    cmcdc 0.25
+lcmc     cmcdc  cmc   1G
+
+.control
+set num_threads=1
+
+* ---- operating point, refresh level ----
+op
+let shift = v(vcm) - v(vbcm)
+alter vshift dc = $&shift
+op
+let shift = v(vcm) - v(vbcm)
+alter vshift dc = $&shift
+op
+let out_cm_v = (v(outp) + v(outn))/2
+print out_cm_v
+
+* Compensation zero gmc/(2 pi Cc2) from the operating point's gm of the
+* N-side cascode and the drawn Cc2 of 2 pF, not from a pole-zero run.
+let gmc = @m.xota.xcore.xm8.msky130_fd_pr__nfet_01v8_lvt[gm]
+let fz_comp_hz = gmc/(2*pi*2e-12)
+print fz_comp_hz
+set fzv = "$&fz_comp_hz"
+
+* ---- voltage injection ----
+ac dec 40 1e3 10e9
+let vx1 = (v(xinp) - v(xinn))/2
+let iv1 = (i(vinjp) - i(vinjn))/2
+set injv = $curplot
+
+* ---- current injection ----
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 40 1e3 10e9
+let vx2 = (v(xinp) - v(xinn))/2
+let iv2 = (i(vinjp) - i(vinjn))/2
+
+* ---- loop gain ----
+* Combination of the two runs after Tian and others, "Striving for small-signal
+* stability", IEEE Circuits and Devices Magazine, 2001.
+let den  = 2*({$injv}.iv1*vx2 - {$injv}.vx1*iv2) + {$injv}.vx1 + iv2
+let tl   = -1/(1 - 1/den)
+let tdb  = db(tl)
+let tph  = 180/pi*cph(tl)
+let tre  = real(tl)
+meas ac t_lf_db  find tdb at=1e3
+meas ac t_lf_re  find tre at=1e3
+meas ac ugf_loop_hz when tdb=0
+meas ac ph_ugf   find tph when tdb=0
+let fz_over_ugf = $fzv/ugf_loop_hz
+print fz_over_ugf
+
+* A negative loop has a positive real loop gain at 1 kHz.
+if t_lf_re > 0
+  let pm_deg = 180 + ph_ugf
+  print pm_deg
+  let gmargin = -tdb
+  meas ac f180_hz when tph=-180
+  meas ac gain_margin_db find gmargin when tph=-180
+else
+  echo "loop gain sign is wrong: positive feedback at 1 kHz, no phase margin printed"
+end
+.endc
+.end

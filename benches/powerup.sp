@@ -1,0 +1,96 @@
+* Ocosh power-up from 0 V, first full-scale hold after 1.5 us
+* ============================================================================
+* powerup.sp  supply ramp from 0 V, hold error of the judged sample
+* ============================================================================
+.include ../netlist/ocosh.spice
+
+* ============================================================================
+* Timing
+* ============================================================================
+* VDD, VCM and PD ramp from 0 V in tramp. PD is released trelease after VDD
+* is up. CLK stays low until the first whole period after the ramp, and then
+* falls through 50 % at t0 = 25 ns + k * 50 ns. The judged hold is the first
+* whose t0 lies at least 1.5 us after VDD is up.
+* The edge parameter is the whole linear ramp, so 10 to 90 % takes 100 ps.
+.param period   = 50n  edge = 125p  trelease = 50n  fs = 1.2
+.param tclk     = {period*ceil(tramp/period)}
+.param tjudge   = {25n + period*ceil((tramp + 1.5u - 25n)/period)}
+.param tstop    = {tjudge + 24.5n}
+
+* The input toggles between -FS/2 and +FS/2 in mid-hold, 12.5 ns after each
+* t0, and reads +FS/2 in the judged hold, so the amplifier has slewed a full
+* 1.2 V step since the previous hold.
+.param tup      = {tjudge - 37.5n - edge/2}
+.param tin      = {tup - 2*period*floor(tup/(2*period))}
+.csparam tjudge   = {tjudge}
+.csparam tstop    = {tstop}
+.csparam vcm      = {vcm}
+.csparam fs       = {fs}
+
+* ============================================================================
+* Supply, reference and control
+* ============================================================================
+vsup   vdd  0   pwl(0 0 {tramp} {vdd})
+vref   vcms 0   pwl(0 0 {tramp} {vcm})
+rvcm   vcms vcm 50
+vpd    pds  0   pwl(0 0 {tramp} {vdd} {tramp+trelease} {vdd} {tramp+trelease+edge} 0)
+rpd    pds  pd  50
+vclk   clks 0   pulse(0 {vdd} {tclk} {edge} {edge} {period/2-1.5*edge} {period})
+rclk   clks clk 50
+
+* ============================================================================
+* Input, +-FS/2 square wave on the ramped VCM
+* ============================================================================
+vdiffp inps vcms pulse({-fs/4} {fs/4}  {tin} {edge} {edge} {period-edge} {2*period})
+vdiffn inns vcms pulse({fs/4}  {-fs/4} {tin} {edge} {edge} {period-edge} {2*period})
+rinp   inps inp 50
+rinn   inns inn 50
+
+* ============================================================================
+* Device under test and loads
+* ============================================================================
+xdut   vdd 0 inp inn vcm clk pd outp outn ocosh
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1.00 pF
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* ============================================================================
+* Run and measurements
+* ============================================================================
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+tran 0.1n $&tstop uic
+
+* ---- sampled input at t0 ----
+let vin = v(inp) - v(inn)
+let sampled = 1e3
+meas tran sampled find vin at=$&tjudge
+
+* ---- hold window, 18 to 24.5 ns ----
+let held_err = abs(v(outp) - v(outn) - sampled)
+let cm_err   = abs((v(outp) + v(outn))/2 - vcm)
+let err_max  = -1
+let cm_max   = -1
+let tfrom    = tjudge + 18n
+let tto      = tjudge + 24.5n
+meas tran err_max max held_err from=$&tfrom to=$&tto
+meas tran cm_max  max cm_err   from=$&tfrom to=$&tto
+
+if (sampled < 10) & (err_max >= 0) & (cm_max >= 0)
+  let hold_err_pct  = 100*err_max/fs
+  let out_cm_err_mv = 1e3*cm_max
+  echo "sampled_v = $&sampled"
+  echo "hold_err_pct = $&hold_err_pct"
+  echo "out_cm_err_mv = $&out_cm_err_mv"
+else
+  echo "powerup: the judged hold could not be measured"
+end
+
+* ---- run time ----
+let sim_us = tstop*1e6
+echo "sim_us = $&sim_us"
+rusage time
+quit
+.endc
+
+.end

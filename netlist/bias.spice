@@ -1,0 +1,33 @@
+* ============================================================================
+* bias.spice  constant-gm bias reference with start-up
+* ============================================================================
+.subckt bias VDD VSS PD IBIAS
+
+* ---- core ----
+XM1      N1     N1     VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, sets gm = 1/R
+XM2      PG     N1     RS     VSS    sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ four times XM1
+XM3      N1     PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ L 2 um for ratio accuracy
+XM4      PG     PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ diode of the mirror
+XM5      IBIAS  PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 20 uA out
+XR1      RS     VSS    VSS    sky130_fd_pr__res_high_po w=1 l=14.5  $ 4.8 kohm, centres 15 to 25 uA over the corners
+
+* ---- start-up ----
+XM6      ST     PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, L 8 um keeps it near 1 uA
+XM7      ST     N1     VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears ST once N1 is up
+XM8      PG     ST     VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ kicks current into XM1
+
+* ---- power-down ----
+XM9      PDB    PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10     PDB    PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM11     PG     PDB    VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror off
+XM12     N1     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13     ST     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- wire loads ----
+CW1      N1     VSS    2f
+CW2      PG     VSS    2f
+CW3      RS     VSS    2f
+CW4      ST     VSS    2f
+CW5      PDB    VSS    2f
+.ends bias
+

@@ -1,0 +1,112 @@
+* ============================================================================
+* ocosh.spice  track-and-hold top level and its sampling side
+* ============================================================================
+* The leaf blocks (ota, cmfb, bias, bootsw, clkgen) are defined in their own
+* files and are included by the testbench, not here.
+
+* ============================================================================
+* ocosh_side  input switch, Cs, top-plate switch and flip gate
+* ============================================================================
+.subckt ocosh_side VDD VSS IN BP TP OUT VCM P1 P1B P1E P1EB P2 P2B
+
+* ---- input switch --------------------------------------------------------
+XSW     VDD  VSS   IN    BP    P1    P1B   bootsw
+
+* ---- sampling capacitor --------------------------------------------------
+* The MIM top plate (c0) faces the amplifier input, so the plate with the
+* larger parasitic stays on the driven bottom-plate net.
+XCS     TP   BP    sky130_fd_pr__cap_mim_m3_1  W=22.2 L=22.2  $ 1.00 pF
+
+* ---- top-plate switch ----------------------------------------------------
+* The well is tied to both terminals in track and to VSS in hold. The top
+* plate is kicked up to 0.9 V away from VCM at each phase change, which would
+* forward bias a well left on VCM.
+XMTP    TP   P1E   VCM   WTP   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 1.1 kohm at ss_cold, 0.9 V
+XMWT1   WTP  P1E   VCM   WTP   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWT2   WTP  P1E   TP    WTP   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWT3   WTP  P1EB  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* ---- flip gate -----------------------------------------------------------
+* The wells follow OUT in hold, where OUT is the source, and go to the rails
+* in track, where BP follows IN while OUT is reset. A well tied to OUT for
+* good would be forward biased by the input swing in track.
+XMFN    BP   P2    OUT   WFN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24  nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ carries 0.6 to 1.0 V, TG 180 ohm worst at ss_cold
+XMFP    BP   P2B   OUT   WFP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48  nf=8 ad=6.96 as=8.70 pd=50.32 ps=62.90  $ carries 1.0 to 1.2 V
+XMWN1   WFN  P2    OUT   WFN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWN2   WFN  P2B   VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWP1   WFP  P2B   OUT   WFP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWP2   WFP  P2    VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* ---- well junctions -------------------------------------------------------
+* Only the n-well diode is modelled. The kit's p-well diode stalls the
+* transient solver, as in bootsw.
+XDFP    VSS  WFP   sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=34
+
+* ---- wire loads ----------------------------------------------------------
+CWBP    BP   VSS   30f
+CWTP    TP   VSS   30f
+CWWTP   WTP  VSS   2f
+CWWFN   WFN  VSS   2f
+CWWFP   WFP  VSS   2f
+
+.ends ocosh_side
+
+* ============================================================================
+* ocosh  fully differential flip-around track-and-hold
+* ============================================================================
+.subckt ocosh VDD VSS INP INN VCM CLK PD OUTP OUTN
+
+* ---- sampling sides ------------------------------------------------------
+XSIDEP  VDD  VSS   INP   BPP   TPP   OUTP  VCM   P1    P1B   P1E   P1EB  P2    P2B   ocosh_side
+XSIDEN  VDD  VSS   INN   BPN   TPN   OUTN  VCM   P1    P1B   P1E   P1EB  P2    P2B   ocosh_side
+
+* ---- hold amplifier and common mode --------------------------------------
+* Each top plate drives the input that inverts its own output.
+XOTA    VDD  VSS   TPN   TPP   OUTP  OUTN  CMC   VBCM  IBIAS P1E   ota
+XCMFB   VDD  VSS   OUTP  OUTN  VCM   VBCM  CMC   P1    P1B   P2    P2B   PARK  cmfb
+
+* ---- bias and phases -----------------------------------------------------
+XBIAS   VDD  VSS   PD    IBIAS bias
+XCLK    VDD  VSS   CLK   PD    P1    P1B   P1E   P1EB  P2    P2B   PARK  clkgen
+
+* ---- output reset --------------------------------------------------------
+* The wells follow the joined outputs in track and go to the rails in hold,
+* where the outputs swing 0.3 V either side of the common mode. Each well is
+* tied to both outputs, so it sits midway while they are still apart at the
+* start of track.
+XMRN    OUTP P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 800 ohm with XMRP at ss_cold, 0.9 V
+XMRP    OUTP P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMWRN1  WRN  P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRN2  WRN  P1E   OUTP  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRN3  WRN  P1EB  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRP1  WRP  P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRP2  WRP  P1EB  OUTP  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRP3  WRP  P1E   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XDRP    VSS  WRP   sky130_fd_pr__model__parasitic__diode_ps2dn area=8  perim=12
+
+* ---- VCM decoupling ------------------------------------------------------
+XCVCM1  VCM  VSS   sky130_fd_pr__cap_mim_m3_1  W=23.3 L=23.3  $ 1.09 pF each
+XCVCM2  VCM  VSS   sky130_fd_pr__cap_mim_m3_1  W=23.3 L=23.3
+
+* ---- wire loads ----------------------------------------------------------
+CWINP   INP   VSS  30f
+CWINN   INN   VSS  30f
+CWCLK   CLK   VSS  30f
+CWPD    PD    VSS  30f
+CWOUTP  OUTP  VSS  30f
+CWOUTN  OUTN  VSS  30f
+CWVCM   VCM   VSS  30f
+CWCMC   CMC   VSS  30f
+CWVBCM  VBCM  VSS  30f
+CWIBIAS IBIAS VSS  30f
+CWP1    P1    VSS  30f
+CWP1B   P1B   VSS  30f
+CWP1E   P1E   VSS  30f
+CWP1EB  P1EB  VSS  30f
+CWP2    P2    VSS  30f
+CWP2B   P2B   VSS  30f
+CWPARK  PARK  VSS  30f
+CWWRN   WRN   VSS  2f
+CWWRP   WRP   VSS  2f
+
+.ends ocosh
