@@ -1,23 +1,27 @@
-Ocosh output common mode started 0.3 V above VCM, error in the first hold
+Ocosh output common mode kicked 0.3 V at the start of a hold
 * ============================================================================
-* cm_kick.sp  recovery of the output common mode in one hold
+* cm_kick.sp  common-mode recovery within one hold
 * ============================================================================
 .include ../netlist/ocosh.spice
 
 * ============================================================================
-* Timing and initial state
+* Timing
 * ============================================================================
-* The circuit runs from the operating point with PD low, and the transient
-* starts with OUTP, OUTN and CMC raised by kick. CMC moves with the outputs,
-* so the sense capacitors keep their operating-point charge and the loop sees
-* a pure 0.3 V common-mode error. cmc0 is the operating-point level of CMC,
-* set from an op run before the transient. CLK falls at t0 = 25 ns, after a
-* full track, and the error is read 18 ns later.
-.param period   = 50n  edge = 125p  fs = 1.2
-.param kick     = 0.3
-.param cmc0     = 0.9
-.param tfirst   = 25n
-.ic v(outp)={vcm+kick} v(outn)={vcm+kick} v(xdut.cmc)={cmc0+kick}
+* CLK falls at t0 = 25 ns + k * 50 ns, first at 75 ns, and PD is released
+* at 30 ns. PARK falls with PD while the ota's bias nodes are still settling,
+* so the CMFB starts with a wrong charge that its refresh removes over the
+* next ten cycles. The kick source steps up 0.5 ns into the 11th hold and back
+* down 0.5 ns into the 12th, so the output CM is thrown up in one hold and
+* down in the next. The charge
+* comes in through bench capacitors on the outputs and leaves the CMFB
+* capacitors alone, so the loop sees a pure output CM error.
+.param period   = 50n  edge = 125p
+.param trelease = 30n
+.param tkick    = {11.5*period + 0.5n}
+.param vkick    = 1.8
+.param ckick    = 0.5p
+.param tstop    = 650n
+.csparam tstop  = {tstop}
 
 * ============================================================================
 * Supply, reference and control
@@ -26,59 +30,75 @@ vsup   vdd  0    {vdd}
 vgnd   vss  0    0
 vref   vcms 0    {vcm}
 rvcm   vcms vcm  50
-vpd    pds  0    0
+vpd    pds  0    pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0)
 rpd    pds  pd   50
-vclk   clks 0    pulse({vdd} 0 {tfirst-edge/2} {edge} {edge} {period/2-edge} {period})
+vclk   clks 0    pulse(0 {vdd} {period-edge/2} {edge} {edge} {period/2-edge} {period})
 rclk   clks clk  50
 
 * ============================================================================
 * Input, +FS/2 held
 * ============================================================================
-vdiffp inps vcms {fs/4}
-vdiffn inns vcms {-fs/4}
+vdiffp inps vcms 0.3
+vdiffn inns vcms -0.3
 rinp   inps inp  50
 rinn   inns inn  50
 
 * ============================================================================
-* Device under test and loads
+* Device under test, loads and kick
 * ============================================================================
 xdut   vdd vss inp inn vcm clk pd outp outn ocosh
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+vkick  kicks 0    pulse(0 {vkick} {tkick} {edge} {edge} {period-edge} {2*period})
+rkick  kicks kick 50
+ckickp kick outp  {ckick}
+ckickn kick outn  {ckick}
 
 * ============================================================================
 * Run and measurements
 * ============================================================================
 .control
 set num_threads=1
-
-* ---- operating level of CMC ----
-op
-let cmc_op = v(xdut.cmc)
-echo "cmc_op_v = $&cmc_op"
-alterparam cmc0 = $&cmc_op
-reset
-
-* ---- transient from the kicked state ----
 save v(clk) v(vdd) v(vcm) v(outp) v(outn)
-tran 20p 50n 0 20p
+tran 20p $&tstop 0 20p
 let half  = mean(v(vdd))/2
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
-let t0 = -1
-meas tran t0 when v(clk)=half fall=1
-let cm0 = 1e3
-let cm18 = 1e3
-meas tran cm0 find outcm at=0.1n
-let t18 = t0 + 18n
-meas tran cm18 find outcm at=$&t18
-if (t0 > 0) & (abs(cm18) < 10) & (abs(cm0) < 10)
-  let cm_start_mv = 1e3*cm0
-  let cm_err_mv   = 1e3*abs(cm18)
+let cmabs = abs(outcm)
+let valid = 1
+
+* ---- kicked holds ----
+let start = vector(2)
+let left  = vector(2)
+let h = 0
+foreach edge 11 12
+  let t0 = -1
+  meas tran t0 when v(clk)=half fall=$edge
+  let tfrom = t0 + 0.5n
+  let tto   = t0 + 3n
+  let t18   = t0 + 18n
+  let peak = -1
+  let cm18 = 1e3
+  meas tran peak max cmabs from=$&tfrom to=$&tto
+  meas tran cm18 find outcm at=$&t18
+  if (t0 < 0) | (peak < 0) | (abs(cm18) > 10)
+    let valid = 0
+  end
+  let start[h] = peak
+  let left[h]  = abs(cm18)
+  let h = h + 1
+end
+
+* ---- figures ----
+if valid = 1
+  let cm_start_mv = 1e3*vecmin(start)
+  let cm_err_mv   = 1e3*vecmax(left)
   echo "cm_start_mv = $&cm_start_mv"
   echo "cm_err_mv = $&cm_err_mv"
 else
-  echo "cm_kick: the first hold could not be measured"
+  echo "cm_kick: the kicked holds could not be measured"
 end
+let sim_us = tstop*1e6
+echo "sim_us = $&sim_us"
 rusage time
 quit
 .endc

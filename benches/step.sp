@@ -71,9 +71,10 @@ let valid  = 1
 
 * ---- judged holds, one pass each ----
 * Signed errors at 10, 14, 18 and 24.5 ns, the worst error over the window
-* and the top plates are kept per hold. The top plates are read 0.1 ns
-* before P1E crosses 50 %, because the 60 ps edge itself moves both plates
-* by about 3 mV in common mode before the switch is open.
+* and the top plates are kept per hold. The top plates and the output
+* difference left by the reset are read 0.1 ns before P1E crosses 50 %,
+* because the 60 ps edge itself moves both plates by about 3 mV in common
+* mode before the switch is open.
 let err10  = vector(3)
 let err14  = vector(3)
 let err18  = vector(3)
@@ -82,6 +83,7 @@ let t0s    = vector(3)
 let vsamp  = vector(3)
 let wmax   = vector(3)
 let tpdev  = vector(3)
+let resid  = vector(3)
 let cmdev  = vector(3)
 let h = 0
 foreach edge 6 7 8
@@ -132,6 +134,9 @@ foreach edge 6 7 8
   let vcmte = 1e3
   meas tran vcmte find v(vcm) at=$&tbefore
   let tpdev[h] = max(abs(tpa - vcmte), abs(tpb - vcmte))
+  let dte = 1e3
+  meas tran dte find vout at=$&tbefore
+  let resid[h] = abs(dte)
   if (te < 0) | (te > t0 + 2n) | (wm < 0)
     let valid = 0
   end
@@ -142,30 +147,11 @@ foreach edge 6 7 8
   let h = h + 1
 end
 
-* ---- hold error and its offset-free part ----
-* The holds sample -FS/2, +FS/2, -FS/2, so the settled offset is the mean of
-* the +FS/2 error and the mean -FS/2 error at 24.5 ns.
+* ---- sampled levels ----
 if valid = 1
   if (abs(vsamp[0] + 0.6) > 0.1) | (abs(vsamp[1] - 0.6) > 0.1) | (abs(vsamp[2] + 0.6) > 0.1)
     echo "step: the judged holds did not sample -FS/2, +FS/2, -FS/2"
     let valid = 0
-  end
-end
-if valid = 1
-  let offset = (err245[1] + (err245[0] + err245[2])/2)/2
-  let worst_no = 0
-  let h = 0
-  while h < 3
-    let tfrom = t0s[h] + 18n
-    let tto   = t0s[h] + 24.5n
-    let noerr = abs(vout - vsamp[h] - offset)
-    let wn = -1
-    meas tran wn max noerr from=$&tfrom to=$&tto
-    if wn < 0
-      let valid = 0
-    end
-    let worst_no = max(worst_no, wn)
-    let h = h + 1
   end
 end
 
@@ -245,18 +231,16 @@ if valid = 1
   let err_10ns_pct          = 100*vecmax(abs(err10))/fs
   let err_14ns_pct          = 100*vecmax(abs(err14))/fs
   let err_18ns_pct          = 100*vecmax(abs(err18))/fs
-  let hold_err_nooffset_pct = 100*worst_no/fs
+  let dout_p1e_mv           = 1e3*vecmax(resid)
   let tp_dev_mv             = 1e3*vecmax(tpdev)
   let out_cm_err_mv         = 1e3*vecmax(cmdev)
-  let offset_mv             = 1e3*offset
   echo "hold_err_pct = $&hold_err_pct"
   echo "err_10ns_pct = $&err_10ns_pct"
   echo "err_14ns_pct = $&err_14ns_pct"
   echo "err_18ns_pct = $&err_18ns_pct"
-  echo "hold_err_nooffset_pct = $&hold_err_nooffset_pct"
+  echo "dout_p1e_mv = $&dout_p1e_mv"
   echo "tp_dev_mv = $&tp_dev_mv"
   echo "out_cm_err_mv = $&out_cm_err_mv"
-  echo "offset_mv = $&offset_mv"
 else
   echo "step: the judged holds could not be measured"
 end
