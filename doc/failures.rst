@@ -65,10 +65,52 @@ currents with 23.5 uA.
 7. Output common mode off by up to 0.7 V after release
 ------------------------------------------------------
 
-PARK fell together with PD, about 120 ns before the amplifier bias and VBCM
-were valid, so the sense capacitors were parked against a wrong VBCM and the
-output common mode came up 0.7 V low. The refresh capacitors were raised from
-0.15 to 0.45 pF against the 0.3 pF sense capacitors, which leaves 40 % of a
-common-mode error after each cycle. The first judged sample of the step bench
-still shows 32 to 65 mV, so PARK must outlast the bias start-up.
+PARK fell together with PD while the amplifier's bias levels were still
+settling. The bias generator starts about 15 ns after PD falls, and the
+ota's internal levels then take about 100 ns more, because 20 uA charges the
+gates of the large folding and tail devices. The sense capacitors were thus
+parked against a wrong VBCM, and the output common mode came up 0.7 V low.
+The refresh capacitors were raised from 0.15 to 0.45 pF against the 0.3 pF
+sense capacitors, which leaves 40 % of a common-mode error after each cycle.
+The step bench's judged holds, six to eight cycles after release, still show
+15 to 68 mV, while a CM error thrown at the eleventh hold is gone to within
+6 mV in 18 ns at every corner (cm_kick bench). PARK must outlast the bias
+settling, which the power-up sequencer will provide by holding clkgen parked
+for eight cycles after the bias is enabled.
 
+8. Reset residue of 3.7 mV at ss_hot
+------------------------------------
+
+With the first-stage reset 8 um wide, the outputs were still 3.7 mV apart
+when P1E fell at ss_hot (reset_residue row). The second stage turns the
+first-stage reset's resistance R into a Miller capacitance of about
+gm2 R Cc2 on the outputs, so the two resets together decayed with a time
+constant near 4.6 ns instead of the 1 ns of their RC. The first-stage reset
+is now 24 um wide, which leaves less than 0.2 mV at every corner.
+
+9. Input switch overstressed at ff_cold
+---------------------------------------
+
+At the start of track the gate-drive PMOS of bootsw turned on fast and drew
+the gate charge through the boost capacitor, which dragged the top plate, the
+gate-drive node and the bottom plate below VSS by more than the 60 mV that the
+rating leaves at 1.89 V. The device that turns the gate-drive PMOS on is now
+weak (L = 0.5 um), the gate discharge waits for a delayed copy of P1B, and a
+clamp holds the bottom plate at VSS until the gate is up.
+
+10. Delay nodes kicked beyond the rails
+---------------------------------------
+
+Long-L inverter chains in clkgen and in the bootsw discharge delay were kicked
+0.15 to 0.17 V beyond the rails by their own gate-drain capacitance, which
+counts as stress on the next device. The delays are now minimum-length
+inverters into MOS capacitors, with the stacked inputs ordered so that no
+inner node floats when the late input switches.
+
+11. Transient solver stalled on the p-well diode
+------------------------------------------------
+
+The kit's p-well to deep n-well diode, given its area in um2, has a series
+resistance near 1e-11 ohm, which stalled the transient solver at ss_cold. It
+is left off the isolated p-wells, whose reverse-biased junctions load their
+nets with about 20 fF. The n-well diodes are kept.

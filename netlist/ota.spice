@@ -80,7 +80,11 @@ XM12     SP     VBN2   VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=20 nf=2 ad=2.
 XM13     SN     VBN2   VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ fixed share of sink, gm/ID 5 for noise
 XM22     SP     CMFS   VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16  $ CM share of sink, a quarter
 XM23     SN     CMFS   VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16  $ CM share of sink, a quarter
-XM14     XP     P1E    XN     XN     sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ joins XP and XN in track, own p-well on XN
+* The second stage turns the reset's resistance into a Miller capacitance of
+* about gm2 * R * Cc2 on the outputs, so the resets decay far slower than
+* their RC. At 8 um the outputs were still 3.7 mV apart when P1E fell at
+* ss_hot; at 24 um they are within 0.2 mV.
+XM14     XP     P1E    XN     XN     sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ joins XP and XN in track, own p-well on XN
 
 * ---- second stage ----
 * The second stage has a tail of its own (XM21). Without it, the output CM
