@@ -4,11 +4,16 @@
 CONFIG  := signoff/ocosh.toml
 PYTHON  := python3
 MAINOUT := build/main
+JOBS    ?= 8
 
-.PHONY: main test pytest signoff-run char
+.PHONY: deps main test pytest signoff-run char
+
+# ---- Python packages ----
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---- whole circuit at typical ----
-main:
+main: deps
 	signoff sim $(CONFIG) step --corner tt --out $(MAINOUT)/step -j 2
 	signoff sim $(CONFIG) sfdr --corner tt --out $(MAINOUT)/sfdr -j 2
 
@@ -16,11 +21,11 @@ main:
 test: pytest signoff-run
 
 # pytest exits 5 when it collects nothing, and make stops on it like any failure
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff-run:
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
 
 # ---- gm/ID, inverter and switch tables ----
