@@ -172,17 +172,20 @@ P1 low, P1E high, P2 low and PARK high.
 
 The bias generator is a constant-gm reference with a 4.8 kohm ``res_high_po``
 resistor and L = 2 um mirrors. A weak PMOS start-up pulls the mirror gate down
-until the NMOS diode conducts. PD high turns every branch off. IBIAS is
-25 uA at tt and 15.6 uA at ss_cold. The ota takes IBIAS on an NMOS diode and
-makes its own bias levels, each replica at the finger width of the device it
-copies.
+until the NMOS diode conducts. PD high turns every branch off. IBIAS was
+25 uA at tt and 15.6 uA at ss_cold in operating-point runs of the ota_ol
+bench outside the sign-off, inside the 20 uA +-30 % target. The ota takes
+IBIAS on an NMOS diode and makes its own bias levels, each replica at the
+finger width of the device it copies. The bias starts about 15 ns after PD
+falls, and the ota's own levels settle about 100 ns later.
 
 5. Performance
 --------------
 
-The figures below come from one sign-off run of ``signoff/ocosh.toml`` at
-every corner of the specification, on the schematic with estimated wire loads.
-Nothing is extracted yet. The README carries the full table of rows.
+The figures below come from the sign-off run of ``signoff/ocosh.toml`` in CI
+for this revision, at every corner of the specification, on the schematic
+with estimated wire loads. Nothing is extracted yet. The README carries the
+full table of rows.
 
 .. list-table::
    :header-rows: 1
@@ -199,10 +202,10 @@ Nothing is extracted yet. The README carries the full table of rows.
      - 82.1
      - 83.7
    * - Hold loop phase margin (deg), hold_loop
-     - 81.6
-     - 83.0
-     - 86.1
-     - 80.8
+     - 81.3
+     - 82.7
+     - 85.9
+     - 80.5
    * - Hold loop crossover (MHz), hold_loop
      - 213
      - 161
@@ -211,34 +214,41 @@ Nothing is extracted yet. The README carries the full table of rows.
    * - Compensation zero over crossover, hold_loop
      - 3.46
      - 3.58
-     - 4.02
-     - 3.19
+     - 4.03
+     - 3.20
    * - Worse CM loop phase margin (deg), cm_loop
-     - 57.0
      - 57.1
-     - 59.3
-     - 58.1
+     - 57.2
+     - 59.4
+     - 58.2
+   * - Amplifier supply current (mA), ota_ol
+     - 3.02
+     - 3.03
+     - 1.74
+     - 2.97
    * - Hold error, 18 to 24.5 ns (%FS), step
-     - 0.0061
-     - 0.0089
-     - 0.0050
+     - 0.0058
+     - 0.0088
+     - 0.0056
      - 0.0050
    * - Error at 10 ns (%FS), step
-     - 0.0024
+     - 0.0032
      - 0.031
-     - 1.24
-     - 0.0034
+     - 1.19
+     - 0.0042
    * - Switch stress (V), step
      - 1.856
-     - 1.765
+     - 1.764
      - 1.779
-     - 1.945
+     - 1.944
 
-The hold error at ss_cold is 1.24 % FS at 10 ns and 0.036 % FS at 14 ns. The
-slow settling there comes from the smaller crossover (137 MHz) and a longer
-slew, and it is inside the 18 ns window with margin. The switch stress at
-ff_cold is set by the delayed discharge device of bootsw (XMDLY, drain to
-gate) and leaves 5 mV to the 1.95 V rating.
+The hold error at ss_cold is 1.19 % FS at 10 ns and 0.039 % FS at 14 ns. The
+slow settling there comes from the smaller crossover (137 MHz) and the lower
+bias current, which lengthens the slew, and it is inside the 18 ns window
+with margin. The switch stress at ff_cold is set by the delayed discharge
+device of bootsw (XMDLY, drain to gate) and leaves 6 mV to the 1.95 V rating.
+At tt the whole circuit takes 5.65 mW, and the SFDR of a 64-sample record
+near Nyquist is 100.2 dBc.
 
 6. Changes from the 0.15 um, 1.35 V design
 ------------------------------------------
