@@ -1,4 +1,4 @@
-* Ocosh power-up from 0 V, first full-scale hold after 1.5 us
+Ocosh power-up from 0 V, first full-scale hold after 1.5 us
 * ============================================================================
 * powerup.sp  supply ramp from 0 V, hold error of the judged sample
 * ============================================================================

@@ -1,4 +1,4 @@
-* Ocosh ground rejection, 20 mV tone between circuit and bench ground
+Ocosh ground rejection, 20 mV tone between circuit and bench ground
 * ============================================================================
 * rej_gnd.sp  ground tone against the held differential output
 * ============================================================================

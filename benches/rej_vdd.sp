@@ -1,4 +1,4 @@
-* Ocosh supply rejection, 20 mV tone on VDD
+Ocosh supply rejection, 20 mV tone on VDD
 * ============================================================================
 * rej_vdd.sp  supply tone against the held differential output
 * ============================================================================

@@ -1,4 +1,4 @@
-* Ocosh SFDR and power, full-scale sine at 31/64 of 20 MS/s
+Ocosh SFDR and power, full-scale sine at 31/64 of 20 MS/s
 * ============================================================================
 * sfdr.sp  held-sample record near Nyquist, supply power
 * ============================================================================

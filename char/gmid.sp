@@ -1,4 +1,4 @@
-* gm/ID sweep of one device and length at one corner
+gm/ID sweep of one device and length at one corner
 * ============================================================================
 * gmid.sp  gm/ID sweep, one device, one length
 * ============================================================================

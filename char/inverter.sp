@@ -1,4 +1,4 @@
-* Inverter delay against size and fanout at one corner
+Inverter delay against size and fanout at one corner
 * ============================================================================
 * inverter.sp  inverter delay against size and fanout
 * ============================================================================

@@ -1,4 +1,4 @@
-* Switch on-resistance against signal level at one corner
+Switch on-resistance against signal level at one corner
 * ============================================================================
 * switch.sp  lvt switch and transmission-gate Ron
 * ============================================================================
