@@ -123,5 +123,15 @@ if t_lf_re > 0
 else
   echo "loop gain sign is wrong: positive feedback at 1 kHz, no phase margin printed"
 end
+
+* ---- output noise in hold ----
+* Amplifier, switches, CMFB and bias as they sit in hold, from 1 kHz to
+* 10 GHz. The kT/C noise sampled onto Cs when P1E falls is not in it and adds
+* 2kT/(beta Cs) in power.
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+noise v(outp,outn) vinjp dec 20 1e3 10e9
+let noise_hold_uv = 1e6*onoise_total
+print noise_hold_uv
 .endc
 .end

@@ -299,10 +299,11 @@ P1E) is new, for the reason given in section 2.4.
 7. Known limitations
 --------------------
 
-The hold noise is estimated at about 275 uV rms at 125 C against the
-specification's 250 uV (design review, CR-3), from a .noise run of the hold
-configuration that is not part of the sign-off. The model that will carry the
-noise row is not built yet.
+The hold noise is estimated at about 274 uV rms at 125 C against the
+specification's 250 uV (Ocosh design review, CR-3). The .noise run at the end
+of the hold_loop bench gives 246 uV at ss_hot for the amplifier, switches and
+bias in hold, and the kT/C noise sampled onto Cs adds about 121 uV. The model
+that will carry the noise row is not built yet.
 
 PARK falls together with PD while the ota's bias levels are still settling,
 about 100 ns after the bias starts, so the CMFB starts with a wrong charge

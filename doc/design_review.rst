@@ -63,10 +63,11 @@ The findings are listed below, most severe first within each group.
        noise at 125 C was about 310 uV against 250 uV.
      - Cc2 is 2 pF, sized from a .noise run of the hold configuration, with
        gm1 scaled to keep beta*fu.
-     - The model's noise row is not built yet, so the row is pending. A
-       .noise run of the hold configuration at ss_hot gave 242 uV rms for
-       the amplifier, which with the sampled 121 uV is about 275 uV: still
-       over the limit (see CR-3).
+     - The model's noise row is not built yet, so the row is pending. The
+       hold_loop bench ends with a .noise run of the hold configuration,
+       which gives 246 uV rms at ss_hot (125 C) for the amplifier, switches
+       and bias. With the sampled 121 uV that is about 274 uV, still over
+       the limit (see CR-3).
    * - DR-4
      - major
      - The Cc2 path's left-half-plane zero near 1.2 beta*fu leaves a slow
@@ -164,10 +165,11 @@ The findings are listed below, most severe first within each group.
        hold_error_nooffset: 0.0065 % FS.
    * - CR-3
      - blocker
-     - With the amplifier at 242 uV the hold noise at 125 C is about 275 uV
-       against 250 uV. The amplifier share must fall to 213 uV.
+     - With the amplifier at 246 uV the hold noise at 125 C is about 274 uV
+       against 250 uV. The amplifier share must fall to about 218 uV.
      - Not fixed in this cut. The noise row is pending with its estimate.
-     - The model's noise row, pending.
+     - hold_loop prints noise_hold_uv at every corner (246 uV at ss_hot).
+       The model's noise row is pending.
    * - CR-4
      - major
      - At ss_cold the second-stage tail sink sits on its knee (S2 at 0.11
