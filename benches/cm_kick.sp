@@ -89,6 +89,13 @@ foreach edge 11 12
 end
 
 * ---- figures ----
+* A kick of less than 0.3 V would not test the recovery that the row asks for.
+if valid = 1
+  if vecmin(start) < 0.3
+    echo "cm_kick: the kick moved the output CM by less than 0.3 V"
+    let valid = 0
+  end
+end
 if valid = 1
   let cm_start_mv = 1e3*vecmin(start)
   let cm_err_mv   = 1e3*vecmax(left)
