@@ -17,25 +17,32 @@ XSW     VDD  VSS   IN    BP    P1    P1B   bootsw
 * larger parasitic stays on the driven bottom-plate net.
 XCS     TP   BP    sky130_fd_pr__cap_mim_m3_1  W=22.2 L=22.2  $ 1.00 pF
 
+* Each rail-side well device runs on a phase that never overlaps the phase of
+* its ties: P2 or P2B where the ties run on P1E or P1EB, and P1 or P1B where
+* they run on P2 or P2B. The well floats for the non-overlap instead of
+* joining a plate or an output to a rail for an inverter delay at each edge.
+
 * ---- top-plate switch ----------------------------------------------------
-* The well is tied to both terminals in track and to VSS in hold. The top
+* The well is tied to both terminals in track and to VSS in P2. The top
 * plate is kicked up to 0.9 V away from VCM at each phase change, which would
-* forward bias a well left on VCM.
+* forward bias a well left on VCM. XMWT2 is a standard device because it sits
+* off with 0.9 V across it in hold, where an lvt device leaked 0.55 nA from the
+* floating plate at ff_hot.
 XMTP    TP   P1E   VCM   WTP   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 1.1 kohm at ss_cold, 0.9 V
 XMWT1   WTP  P1E   VCM   WTP   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWT2   WTP  P1E   TP    WTP   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWT3   WTP  P1EB  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWT2   WTP  P1E   TP    WTP   sky130_fd_pr__nfet_01v8     L=0.5  W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ off in hold with 0.9 V across it, so not lvt
+XMWT3   WTP  P2    VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---- flip gate -----------------------------------------------------------
 * The wells follow OUT in hold, where OUT is the source, and go to the rails
-* in track, where BP follows IN while OUT is reset. A well tied to OUT for
-* good would be forward biased by the input swing in track.
+* in P1, where BP follows IN while OUT is reset. A well tied to OUT for good
+* would be forward biased by the input swing in track.
 XMFN    BP   P2    OUT   WFN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24  nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ carries 0.6 to 1.0 V, TG 180 ohm worst at ss_cold
 XMFP    BP   P2B   OUT   WFP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48  nf=8 ad=6.96 as=8.70 pd=50.32 ps=62.90  $ carries 1.0 to 1.2 V
 XMWN1   WFN  P2    OUT   WFN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWN2   WFN  P2B   VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWN2   WFN  P1    VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWP1   WFP  P2B   OUT   WFP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWP2   WFP  P2    VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWP2   WFP  P1B   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---- well junctions -------------------------------------------------------
 * Only the n-well diode is modelled. The kit's p-well diode stalls the
@@ -70,7 +77,7 @@ XBIAS   VDD  VSS   PD    IBIAS bias
 XCLK    VDD  VSS   CLK   PD    P1    P1B   P1E   P1EB  P2    P2B   PARK  clkgen
 
 * ---- output reset --------------------------------------------------------
-* The wells follow the joined outputs in track and go to the rails in hold,
+* The wells follow the joined outputs in track and go to the rails in P2,
 * where the outputs swing 0.3 V either side of the common mode. Each well is
 * tied to both outputs, so it sits midway while they are still apart at the
 * start of track.
@@ -78,10 +85,10 @@ XMRN    OUTP P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5   nf=1 ad=
 XMRP    OUTP P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMWRN1  WRN  P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRN2  WRN  P1E   OUTP  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWRN3  WRN  P1EB  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRN3  WRN  P2    VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRP1  WRP  P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRP2  WRP  P1EB  OUTP  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWRP3  WRP  P1E   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRP3  WRP  P2B   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XDRP    VSS  WRP   sky130_fd_pr__model__parasitic__diode_ps2dn area=8  perim=12
 
 * ---- VCM decoupling ------------------------------------------------------
