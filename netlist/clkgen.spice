@@ -23,12 +23,12 @@ XMTP1   TM    CLKN  VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=6    nf=1 a
 XMTP2   T     P2D   TM    VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=6    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---- early phase P1E -------------------------------------------------------
-XMEN1   P1EN  T     VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NOR with PD holds P1E high while parked
+XMEN1   P1EN  T     VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=3    nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NOR with PD holds P1E high while parked
 XMEN2   P1EN  PD    VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEP1   EM    T     VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ T outside, next to P1EN its edge kicked the node above VDD
-XMEP2   P1EN  PD    EM    VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMEIN   P1E   P1EN  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=6    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 120 fF of P1E load
-XMEIP   P1E   P1EN  VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=12   nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMEP1   EM    T     VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=12   nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ T outside, next to P1EN its edge kicked the node above VDD
+XMEP2   P1EN  PD    EM    VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=12   nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMEIN   P1E   P1EN  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=12   nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ about 250 fF of P1E load, most of it the first-stage reset
+XMEIP   P1E   P1EN  VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=24   nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMEBN   P1EB  P1E   VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P1EB trails P1E by one stage
 XMEBP   P1EB  P1E   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
