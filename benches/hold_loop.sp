@@ -62,6 +62,9 @@ lon      outn   ocm   1G
 vshift   ocm    cmcdc 0.25
 lcmc     cmcdc  cmc   1G
 
+* ---- absolute temperature for kT ----
+btk      tk     0     v = temper + 273.15
+
 .control
 set num_threads=1
 
@@ -76,17 +79,16 @@ op
 let out_cm_v = (v(outp) + v(outn))/2
 print out_cm_v
 
-* Compensation zero gmc/(2 pi Cc2) from the operating point's gm of the
-* N-side cascode and the drawn Cc2 of 2 pF, not from a pole-zero run.
-let gmc = @m.xota.xcore.xm8.msky130_fd_pr__nfet_01v8_lvt[gm]
-let fz_comp_hz = gmc/(2*pi*2e-12)
-print fz_comp_hz
-set fzv = "$&fz_comp_hz"
+let temp_k = v(tk)
+let cs_f = @c.xsidep.xcs.c1[capacitance]
+set tkv = "$&temp_k"
+set csv = "$&cs_f"
 
 * ---- voltage injection ----
 ac dec 40 1e3 10e9
 let vx1 = (v(xinp) - v(xinn))/2
 let iv1 = (i(vinjp) - i(vinjn))/2
+let aol = (v(outp) - v(outn))/(v(xinp) - v(xinn))
 set injv = $curplot
 
 * ---- current injection ----
@@ -110,8 +112,12 @@ meas ac t_lf_db  find tdb at=1e3
 meas ac t_lf_re  find tre at=1e3
 meas ac ugf_loop_hz when tdb=0
 meas ac ph_ugf   find tph when tdb=0
-let fz_over_ugf = $fzv/ugf_loop_hz
-print fz_over_ugf
+
+* Feedback factor Cs/(Cs + Cin + Cpar) as the loop gain over the amplifier's
+* own gain, read at 10 MHz, well between the DC paths and the crossover.
+let beta_f = mag(tl/{$injv}.aol)
+meas ac beta_fb find beta_f at=10e6
+set bfv = "$&beta_fb"
 
 * A negative loop has a positive real loop gain at 1 kHz.
 if t_lf_re > 0
@@ -120,18 +126,38 @@ if t_lf_re > 0
   let gmargin = -tdb
   meas ac f180_hz when tph=-180
   meas ac gain_margin_db find gmargin when tph=-180
+  let f180_over_ugf = f180_hz/ugf_loop_hz
+  print f180_over_ugf
 else
   echo "loop gain sign is wrong: positive feedback at 1 kHz, no phase margin printed"
 end
 
 * ---- output noise in hold ----
-* Amplifier, switches, CMFB and bias as they sit in hold, from 1 kHz to
-* 10 GHz. The kT/C noise sampled onto Cs when P1E falls is not in it and adds
-* 2kT/(beta Cs) in power.
+* Amplifier, switches, CMFB and bias as they sit in hold. noise_hold_uv is
+* the plain integral from 1 kHz to 10 GHz.
 alter iinjp acmag = 0
 alter iinjn acmag = 0
 noise v(outp,outn) vinjp dec 20 1e3 10e9
 let noise_hold_uv = 1e6*onoise_total
 print noise_hold_uv
+set nhv = "$&noise_hold_uv"
+
+* The estimate integrates from 1 MHz. The top plates are reset every track,
+* so noise that integrates on a floating plate (shot noise of the off well
+* ties, through the 1 GH paths) grows over one hold only. For its 1/f^2
+* spectrum the integral from 1/(4 pi^2 T) equals that growth over T = 24.5 ns,
+* about 1 MHz. The part left out, mostly that term with some amplifier
+* flicker, is printed as noise_below_1mhz_uv. The kT/C noise sampled onto Cs
+* when P1E falls adds 2kT/(beta Cs) in power, with beta and Cs as this run
+* has them.
+noise v(outp,outn) vinjp dec 20 1e6 10e9
+let noise_band_v = onoise_total
+let noise_below_1mhz_uv = 1e6*sqrt(abs(($nhv)^2*1e-12 - noise_band_v^2))
+print noise_below_1mhz_uv
+let ktc_v = sqrt(2*1.380649e-23*$tkv/($bfv*$csv))
+let ktc_uv = 1e6*ktc_v
+print ktc_uv
+let noise_estimate_uv = 1e6*sqrt(noise_band_v^2 + ktc_v^2)
+print noise_estimate_uv
 .endc
 .end
