@@ -42,6 +42,7 @@ XMD1P   P1BN P1B   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=0.84 nf=1 ad
 XMD1N   P1BN P1B   VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2P   P1BD P1BN  VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=2   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ minimum length, long-L gates kicked P1BD 0.17 V above VDD
 XMD2N   P1BD P1BN  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMDCN   VSS  P1BD  VSS   VSS   sky130_fd_pr__nfet_01v8     L=1    W=6   nf=2 ad=0.87 as=1.74 pd=6.58  ps=13.16  $ MOS load, P1BN's edge kicked P1BD 58 mV above VDD
 
 * ---- bottom-plate clamp -------------------------------------------------
 * XMCLN keeps the bottom plate at VSS until the gate is up at the start of
