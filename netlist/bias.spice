@@ -6,9 +6,9 @@
 * ---- core ----
 XM1      N1     N1     VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, sets gm = 1/R
 XM2      PG     N1     RS     VSS    sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ four times XM1
-XM3      N1     PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ L 2 um for ratio accuracy
-XM4      PG     PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ diode of the mirror
-XM5      IBIAS  PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ constant-gm share, a sixth of XM4
+XM3      N1     PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ L 2 um for ratio accuracy
+XM4      PG     PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ diode of the mirror
+XM5      IBIAS  PG     VDD    VDD    sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ constant-gm share, a sixth of XM4
 XR1      RS     VSS    VSS    sky130_fd_pr__res_high_po w=1 l=14.5  $ 4.8 kohm
 
 * ---- threshold reference ----
