@@ -19,7 +19,7 @@ Ocosh output common mode kicked 0.3 V at the start of a hold
 .param trelease = 30n
 .param tkick    = {11.5*period + 0.5n}
 .param vkick    = 1.8
-.param ckick    = 0.5p
+.param ckick    = 0.7p
 .param tstop    = 650n
 .csparam tstop  = {tstop}
 
