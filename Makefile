@@ -6,7 +6,7 @@ PYTHON  := python3
 MAINOUT := build/main
 JOBS    ?= 8
 
-.PHONY: deps main test pytest signoff-run char
+.PHONY: deps main test pytest signoff-run char layout
 
 # ---- Python packages ----
 deps:
@@ -31,3 +31,7 @@ signoff-run:
 # ---- gm/ID, inverter and switch tables ----
 char:
 	$(PYTHON) char/run.py
+
+# ---- ota layout ----
+layout: deps
+	$(PYTHON) layout/ota.py build/gds/ota.gds

@@ -17,12 +17,6 @@ XM5      CMFS   VREFX  TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=
 XM6      DUMP   DUMP   VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ load of the sense side
 XM7      DS     CMFS   VSS    VSS    sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/1.9 of a CM sink, sets the loop gain
 XR1      CMFS   DS     VSS    sky130_fd_pr__res_high_po w=0.35 l=5  $ XM7 drain nearer the sink level
-
-* ---- wire loads ----
-CW1      TAIL   VSS    2f
-CW2      DUMP   VSS    2f
-CW3      DS     VSS    2f
-CW4      CMFS   VSS    10f
 .ends ota_cm1
 
 * ============================================================================
@@ -105,33 +99,6 @@ XCC2N1   SN     OUTN   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCC2N2   SN     OUTN   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCC1P    XP     OUTP   sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ Cc1 0.25 pF, splits the complex pair
 XCC1N    XN     OUTN   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* ---- wire loads ----
-CW1      TAIL   VSS    2f
-CW2      FA     VSS    2f
-CW3      FB     VSS    2f
-CW4      SP     VSS    2f
-CW5      SN     VSS    2f
-CW6      NPC    VSS    2f
-CW7      NNC    VSS    2f
-CW8      S2     VSS    2f
-CW9      NRX    VSS    2f
-CW10     DT2    VSS    2f
-CW11     VBT2   VSS    10f
-CW12     VBN2   VSS    10f
-CW13     DCM    VSS    2f
-CW14     DP1    VSS    2f
-CW15     DT     VSS    2f
-CW16     TB     VSS    2f
-CW17     NTC    VSS    2f
-CW18     VTC    VSS    10f
-CW19     XP     VSS    10f
-CW20     XN     VSS    10f
-CW21     VBP1   VSS    10f
-CW22     VBPC   VSS    10f
-CW23     VBNC   VSS    10f
-CW24     VBT    VSS    10f
-CW25     VREFX  VSS    10f
 .ends ota_core
 
 * ============================================================================
