@@ -131,7 +131,9 @@ CENTRE = ["VSS", "VDD", "CTAIL", "INP", "INN", "TAIL", "S2", "TB", "VBT",
           "P1E", "IBIAS", "VBCM", "VREFX", "DUMP", "DS", "DT", "DT2",
           "NTC", "NPC", "NNC", "NRX", "DP1", "DCM"]
 SIDE = [("SP", "SN"), ("XP", "XN"), ("FA", "FB")]
-MIM_ROWS = (4, 8)
+
+# The MIM columns stand beside the rows from this one up.
+MIM_ROW = 4
 
 # ============================================================================
 # Layers and rules
@@ -153,9 +155,10 @@ SLOT = 0.80        # metal 3 spine pitch
 RING = 0.41        # tap ring width
 GAP = 1.00         # diffusion to diffusion between devices
 ROWGAP = 2.00      # ring to ring between rows
-RESPITCH = 1.20
+RESPITCH = 1.20    # resistor to resistor
 HEAD = 2.16        # resistor head beyond the res marker
 CHANNEL = 1.60     # MIM metal 3 to the first side spine
+ISO_MARGIN = 0.5 + RING + 0.6 + 1.5   # diffusion to the island's outer edge
 
 
 def snap(value):
@@ -180,8 +183,9 @@ class Drawing:
 
     def label(self, text, x, y):
         self.rect("m3pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=70,
-                                  texttype=5))
+        layer_number, texttype = L["m3label"]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)),
+                                  layer=layer_number, texttype=texttype))
 
 
 def spread(start, stop, size, pitch):
@@ -223,6 +227,24 @@ class Finger:
                 runs.append((left, right, net, index))
         return [(left, right, net) for left, right, net, _ in runs]
 
+    def risers(self, x0):
+        """Metal 1 risers from the gate bars, as (x, net)."""
+        places = []
+        for left, right, net in self.bars(x0):
+            left, right = bar_extent(left, right)
+            if right - left < 4:
+                places.append(((left + right) / 2, net))
+            else:
+                places += [(x, net) for x in
+                           spread(left + 0.3, right - 0.3, 0.26, 4.0)]
+        return places
+
+
+def bar_extent(left, right):
+    """A gate bar is at least wide enough for one poly contact."""
+    centre = (left + right) / 2
+    return min(left, centre - 0.225), max(right, centre + 0.225)
+
 
 def draw_fingers(d, fingers, x0, y0):
     """Diffusion, gates, contacts and strips; returns strips and bar risers."""
@@ -254,20 +276,16 @@ def draw_fingers(d, fingers, x0, y0):
     bar_y1 = bar_y0 + 0.35
     risers = []
     for left, right, net in fingers.bars(x0):
-        centre = (left + right) / 2
-        bar_left = min(left, centre - 0.225)
-        bar_right = max(right, centre + 0.225)
+        bar_left, bar_right = bar_extent(left, right)
         d.rect("poly", bar_left, bar_y0, bar_right, bar_y1)
         cuts = spread(bar_left + 0.05, bar_right - 0.05, 0.17, 0.34)
         for x in cuts:
             d.square("licon", x, (bar_y0 + bar_y1) / 2, 0.17)
         d.rect("li", cuts[0] - 0.165, bar_y0 + 0.09, cuts[-1] + 0.165,
                bar_y1 - 0.09)
-        places = [centre] if bar_right - bar_left < 4 else \
-            spread(bar_left + 0.3, bar_right - 0.3, 0.26, 4.0)
-        for x in places:
-            d.square("mcon", x, (bar_y0 + bar_y1) / 2, 0.17)
-            risers.append((x, net, bar_y0 + 0.09 - 0.06))
+    for x, net in fingers.risers(x0):
+        d.square("mcon", x, (bar_y0 + bar_y1) / 2, 0.17)
+        risers.append((x, net, bar_y0 + 0.09 - 0.06))
     d.rect("npc", x0 - 0.05, bar_y0 - 0.01, x0 + fingers.size + 0.05,
            bar_y1 + 0.01)
     for index in range(len(fingers.gates)):
@@ -415,8 +433,6 @@ def row_items(entries):
     return items
 
 
-ISO_MARGIN = 0.5 + RING + 0.6 + 1.5   # diffusion to the island's outer edge
-
 
 def item_width(item):
     if item[0] == "res":
@@ -481,8 +497,7 @@ def layout():
                 x0 = x + (ISO_MARGIN if item[0] == "iso" else 0.0)
                 for index, net in enumerate(fingers.columns):
                     lower.append((fingers.column_x(x0, index), net))
-                for left, right, net in fingers.bars(x0):
-                    upper.append(((left + right) / 2, net))
+                upper += fingers.risers(x0)
 
         def tracks(terminals):
             spans = {}
@@ -527,6 +542,13 @@ def layout():
         zone_high = body_y0 + height + 0.5
         ring_top = zone_high + high_count * PITCH + 0.3
 
+        # Level 0 of either zone is the one nearest the devices.
+        def low_y(net):
+            return body_y0 - 1.0 - low_tracks[net][0] * PITCH
+
+        def high_y(net):
+            return zone_high + high_tracks[net][0] * PITCH
+
         # ---- devices ----
         for item, x in placed:
             if item[0] == "res":
@@ -534,12 +556,10 @@ def layout():
                 xc = x + RESPITCH / 2
                 ends, _ = draw_resistor(d, xc, body_y0 + 0.3, RES[name][0])
                 bottom, top = ends
-                level = low_tracks[RES[name][2]][0]
-                yt = zone_low + level * PITCH
+                yt = low_y(RES[name][2])
                 d.rect("m1", xc - 0.13, yt - 0.16, xc + 0.13, bottom[1])
                 via12(d, xc, yt)
-                level = high_tracks[RES[name][1]][0]
-                yt = zone_high + level * PITCH
+                yt = high_y(RES[name][1])
                 d.rect("m1", xc - 0.13, top[0], xc + 0.13, yt + 0.16)
                 via12(d, xc, yt)
                 continue
@@ -548,11 +568,11 @@ def layout():
             y0 = body_y0 + iso_lift
             strips, risers, box = draw_fingers(d, fingers, x0, y0)
             for xs, net, top in strips:
-                yt = zone_low + low_tracks[net][0] * PITCH
+                yt = low_y(net)
                 d.rect("m1", xs - 0.13, yt - 0.16, xs + 0.13, top)
                 via12(d, xs, yt)
             for xr, net, bottom in risers:
-                yt = zone_high + high_tracks[net][0] * PITCH
+                yt = high_y(net)
                 d.rect("m1", xr - 0.13, bottom, xr + 0.13, yt + 0.16)
                 via12(d, xr, yt)
             if item[0] == "iso":
@@ -560,9 +580,9 @@ def layout():
                             spine_x["VDD"], connect)
 
         # ---- tracks ----
-        for assigned, base in ((low_tracks, zone_low), (high_tracks, zone_high)):
+        for assigned, place in ((low_tracks, low_y), (high_tracks, high_y)):
             for net, (level, left, right) in assigned.items():
-                yt = base + level * PITCH
+                yt = place(net)
                 d.rect("m2", left + 0.1, yt - TRACK / 2, right - 0.1,
                        yt + TRACK / 2)
                 if net in spine_x:
@@ -597,7 +617,7 @@ def layout():
         y = ring_top + RING + ROWGAP
 
     # ---- MIM columns ----
-    y_low = row_boxes[MIM_ROWS[0]][1]
+    y_low = row_boxes[MIM_ROW][1]
     for sign, names in ((-1, ["XCC2P1", "XCC2P2", "XCC1P"]),
                         (+1, ["XCC2N1", "XCC2N2", "XCC1N"])):
         side = max(MIM[name][0] for name in names)
