@@ -98,16 +98,17 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "P1
 # ============================================================================
 # Rows from the bottom. Each row is centred on the axis x = 0, the P side
 # (XP, FA, SP, OUTP) is on the left and the N side on the right. An entry
-# is a device name, a mirrored device, half of a device, devices
-# interdigitated two fingers a letter on their common source with dummy
-# fingers at both ends, or an isolated p-well around one of these.
+# is a device name, a mirrored device, one of several parts of a device
+# (odd parts mirrored), devices interdigitated two fingers a letter on
+# their common source with dummy fingers at both ends, or an isolated p-well
+# around one of these.
 ROWS = [
     ("res",   "VSS",   ["XRB7", "XRB8", "CM1.XR1", "XRB4", "XRB1", "XRB6",
                         "XRB9", "XRB5", "XRB2"]),
     ("n",     "VSS",   ["XMB23", "XMB22", "XMB4", "XMB8", "XMB", "XMB1",
                         "XMB2", "XMB20", "XMB10", "XMB14", "CM1.XM6",
                         "CM1.XM7"]),
-    ("n",     "VSS",   [("half", "XM21", 0), "XM3", ("half", "XM21", 1)]),
+    ("n",     "VSS",   [("part", "XM21", 0, 2), "XM3", ("part", "XM21", 1, 2)]),
     ("n",     "VSS",   ["XM22", "XM3C", "XM23"]),
     ("n",     "VSS",   ["XM10", "XM12",
                         ("iso", "TAIL", ("pair", ["XM1", "XM2"], "ABBA", 2)),
@@ -389,7 +390,11 @@ def interleave(names, pattern, dummies):
     Dummy fingers at both ends have gate and drain on the source, so LVS
     drops them as shorted devices."""
     specs = [MOS[name] for name in names]
-    kind, width, length, count = specs[0][:4]
+    widths = [spec[1] / (2 * pattern.count(chr(ord("A") + index)))
+              for index, spec in enumerate(specs)]
+    if max(widths) > 1.01 * min(widths):
+        raise ValueError(f"{pattern} gives {names} unequal fingers")
+    kind, _, length = specs[0][:3]
     source = specs[0][6]
     columns = [source] * (dummies + 1)
     gates = [source] * dummies
@@ -399,7 +404,7 @@ def interleave(names, pattern, dummies):
         columns += [drain, source]
     columns += [source] * dummies
     gates += [source] * dummies
-    return Finger(kind, width / count, length, columns, gates)
+    return Finger(kind, widths[0], length, columns, gates)
 
 
 def finger_entry(entry):
@@ -407,16 +412,20 @@ def finger_entry(entry):
         return fingers_of(entry)
     if entry[0] == "mirror":
         return fingers_of(entry[1], mirror=True)
-    if entry[0] == "half":
-        kind, width, length, count, drain, gate, source, _ = MOS[entry[1]]
-        half = count // 2
-        columns = [source if index % 2 == 0 else drain
-                   for index in range(half + 1)]
-        if entry[2]:
+    if entry[0] == "part":
+        _, name, index, parts = entry
+        kind, width, length, count, drain, gate, source, _ = MOS[name]
+        share = count // parts + (index < count % parts)
+        columns = [source if column % 2 == 0 else drain
+                   for column in range(share + 1)]
+        if index % 2:
             columns.reverse()
-        return Finger(kind, width / count, length, columns, [gate] * half)
+        return Finger(kind, width / count, length, columns, [gate] * share)
+    # The finger count of each device is rounded up to fill whole patterns
+    # and the finger width scaled to keep W, which LVS compares.
     names, pattern, dummies = entry[1], entry[2], entry[3]
-    repeat = MOS[names[0]][3] // (2 * pattern.count("A"))
+    per_pattern = 2 * pattern.count("A")
+    repeat = -(-MOS[names[0]][3] // per_pattern)
     return interleave(names, pattern * repeat, dummies)
 
 
@@ -618,8 +627,8 @@ def layout():
 
     # ---- MIM columns ----
     y_low = row_boxes[MIM_ROW][1]
-    for sign, names in ((-1, ["XCC2P1", "XCC2P2", "XCC1P"]),
-                        (+1, ["XCC2N1", "XCC2N2", "XCC1N"])):
+    for sign, plate in ((-1, "OUTP"), (+1, "OUTN")):
+        names = [name for name in MIM if MIM[name][2] == plate]
         side = max(MIM[name][0] for name in names)
         inner = plate_inner
         outer = plate_inner + 0.8 + 0.14 + side + 0.14
