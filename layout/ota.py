@@ -133,6 +133,10 @@ CENTRE = ["VSS", "VDD", "CTAIL", "INP", "INN", "TAIL", "S2", "TB", "VBT",
           "NTC", "NPC", "NNC", "NRX", "DP1", "DCM"]
 SIDE = [("SP", "SN"), ("XP", "XN"), ("FA", "FB")]
 
+# Nets of a pair take mirrored spines and one track level in every zone.
+PAIRS = SIDE + [("OUTP", "OUTN"), ("INP", "INN")]
+PARTNER = {right: left for left, right in PAIRS}
+
 # The MIM columns stand beside the rows from this one up.
 MIM_ROW = 4
 
@@ -509,28 +513,35 @@ def layout():
                 upper += fingers.risers(x0)
 
         def tracks(terminals):
+            """Levels for the nets of a zone, both nets of a pair on one."""
             spans = {}
             for x, net in terminals:
                 spans.setdefault(net, []).append(x)
-            intervals = []
+            groups = {}
             for net, xs in spans.items():
                 left, right = min(xs), max(xs)
                 if net in spine_x:
                     left = min(left, spine_x[net])
                     right = max(right, spine_x[net])
-                intervals.append((left - 0.4, right + 0.4, net))
-            intervals.sort()
-            levels = []
-            assigned = {}
-            for left, right, net in intervals:
-                for level, end in enumerate(levels):
-                    if end + 0.3 < left:
-                        levels[level] = right
-                        assigned[net] = (level, left, right)
+                groups.setdefault(PARTNER.get(net, net), []).append(
+                    (left - 0.4, right + 0.4, net))
+            # Partners that cross each other take levels of their own.
+            for key, group in list(groups.items()):
+                if len(group) == 2 and not (group[0][1] + 0.3 < group[1][0]
+                                            or group[1][1] + 0.3 < group[0][0]):
+                    groups[key] = [group[0]]
+                    groups[group[1][2]] = [group[1]]
+            levels, assigned = [], {}
+            for group in sorted(groups.values(), key=min):
+                for level, used in enumerate(levels + [[]]):
+                    if all(right + 0.3 < a or b + 0.3 < left
+                           for left, right, _ in group for a, b in used):
                         break
-                else:
-                    levels.append(right)
-                    assigned[net] = (len(levels) - 1, left, right)
+                if level == len(levels):
+                    levels.append([])
+                for left, right, net in group:
+                    levels[level].append((left, right))
+                    assigned[net] = (level, left, right)
             return assigned, len(levels)
 
         low_tracks, low_count = tracks(lower)
