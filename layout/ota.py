@@ -103,9 +103,9 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "P1
 # their common source with dummy fingers at both ends, or an isolated p-well
 # around one of these.
 ROWS = [
-    ("res",   "VSS",   ["XRB7", "XRB8", "CM1.XR1", "XRB4", "XRB1", "XRB6",
-                        "XRB9", "XRB5", "XRB2"]),
     ("n",     "VSS",   ["XMB23", "XMB22", "XMB4", "XMB8", "XMB", "XMB1",
+                        "XRB7", "XRB8", "CM1.XR1", "XRB4", "XRB1", "XRB6",
+                        "XRB9", "XRB5", "XRB2",
                         "XMB2", "XMB20", "XMB10", "XMB14", "CM1.XM6",
                         "CM1.XM7"]),
     ("n",     "VSS",   [("part", "XM21", 0, 2), "XM3", ("part", "XM21", 1, 2)]),
@@ -138,7 +138,7 @@ PAIRS = SIDE + [("OUTP", "OUTN"), ("INP", "INN")]
 PARTNER = {right: left for left, right in PAIRS}
 
 # The MIM columns stand beside the rows from this one up.
-MIM_ROW = 4
+MIM_ROW = 3
 
 # ============================================================================
 # Layers and rules
@@ -469,11 +469,12 @@ def layout():
     core_half = 0.0
     for kind, ring_net, entries in ROWS:
         items = row_items(entries)
-        gap = 0.0 if kind == "res" else GAP
-        total = sum(item_width(item) for item in items) + gap * (len(items) - 1)
+        gaps = [0.0 if first[0] == second[0] == "res" else GAP
+                for first, second in zip(items, items[1:])]
+        total = sum(item_width(item) for item in items) + sum(gaps)
         x = -total / 2
         placed = []
-        for item in items:
+        for item, gap in zip(items, gaps + [0.0]):
             placed.append((item, x))
             x += item_width(item) + gap
         rows.append((kind, ring_net, placed))
@@ -497,7 +498,6 @@ def layout():
     row_boxes = []
     for kind, ring_net, placed in rows:
         y_ring = y + RING
-        is_res = kind == "res"
         # Terminals per zone: (x, net) for the lower and upper zones.
         lower, upper = [], []
         for item, x in placed:
@@ -624,14 +624,11 @@ def layout():
         if kind == "p":
             d.rect("nwell", box[0] - RING - 0.18, box[1] - RING - 0.18,
                    box[2] + RING + 0.18, box[3] + RING + 0.18)
-        if is_res:
-            res_items = [x for item, x in placed]
-            d.rect("rpm", res_items[0] + 0.2, body_y0 + 0.1,
-                   res_items[-1] + RESPITCH - 0.2, body_y0 + height - 0.1)
-            d.rect("psdm", res_items[0] + 0.2, body_y0 + 0.1,
-                   res_items[-1] + RESPITCH - 0.2, body_y0 + height - 0.1)
-            d.rect("npc", res_items[0] + 0.2, body_y0 + 0.1,
-                   res_items[-1] + RESPITCH - 0.2, body_y0 + height - 0.1)
+        bank = [x for item, x in placed if item[0] == "res"]
+        if bank:
+            for layer in ("rpm", "psdm", "npc"):
+                d.rect(layer, bank[0] + 0.2, body_y0 + 0.1,
+                       bank[-1] + RESPITCH - 0.2, body_y0 + height - 0.1)
         row_boxes.append((box[0] - RING, box[1] - RING, box[2] + RING,
                           box[3] + RING))
         y = ring_top + RING + ROWGAP
@@ -648,8 +645,7 @@ def layout():
         for name in names:
             size, top, bottom = MIM[name]
             cx0 = inner + 0.8 + 0.14
-            x0, x1 = sorted((sign * cx0, sign * (cx0 + size)))
-            draw_mim(d, x0, yc + 0.14, size)
+            draw_mim(d, min(sign * cx0, sign * (cx0 + size)), yc + 0.14, size)
             strap_y = yc + 0.14 + size / 2
             xa, xb = sorted((sign * (cx0 + 0.5), spine_x[top]))
             d.rect("m4", xa - 0.3, strap_y - 0.4, xb + 0.3, strap_y + 0.4)
