@@ -350,7 +350,7 @@ def draw_resistor(d, x, y0, length):
         for y in cuts:
             d.square("mcon", x, y, 0.17)
         ends.append((cuts[0] - 0.145, cuts[-1] + 0.145))
-    return ends, top
+    return ends
 
 
 def draw_mim(d, x0, y0, side):
@@ -455,196 +455,165 @@ def item_width(item):
     return item[1].size
 
 
-def layout():
-    d = Drawing("ota")
+def assign_tracks(terminals, spine_x):
+    """Levels for the nets of a zone, both nets of a pair on one."""
+    spans = {}
+    for x, net in terminals:
+        spans.setdefault(net, []).append(x)
+    groups = {}
+    for net, xs in spans.items():
+        left, right = min(xs), max(xs)
+        if net in spine_x:
+            left = min(left, spine_x[net])
+            right = max(right, spine_x[net])
+        groups.setdefault(PARTNER.get(net, net), []).append(
+            (left - 0.4, right + 0.4, net))
 
-    # ---- spine slots ----
-    spine_x = {}
-    for index, net in enumerate(CENTRE):
-        offset = (index + 1) // 2 * SLOT
-        spine_x[net] = offset if index % 2 == 0 else -offset
+    # Partners that cross each other take levels of their own.
+    for key, group in list(groups.items()):
+        if len(group) == 2 and not (group[0][1] + 0.3 < group[1][0]
+                                    or group[1][1] + 0.3 < group[0][0]):
+            groups[key] = [group[0]]
+            groups[group[1][2]] = [group[1]]
 
-    # ---- row placement in x ----
-    rows = []
-    core_half = 0.0
-    for kind, ring_net, entries in ROWS:
-        items = row_items(entries)
-        gaps = [0.0 if first[0] == second[0] == "res" else GAP
-                for first, second in zip(items, items[1:])]
-        total = sum(item_width(item) for item in items) + sum(gaps)
-        x = -total / 2
-        placed = []
-        for item, gap in zip(items, gaps + [0.0]):
-            placed.append((item, x))
-            x += item_width(item) + gap
-        rows.append((kind, ring_net, placed))
-        core_half = max(core_half, total / 2 + 1.5)
+    levels, assigned = [], {}
+    for group in sorted(groups.values(), key=min):
+        for level, used in enumerate(levels + [[]]):
+            if all(right + 0.3 < a or b + 0.3 < left
+                   for left, right, _ in group for a, b in used):
+                break
+        if level == len(levels):
+            levels.append([])
+        for left, right, net in group:
+            levels[level].append((left, right))
+            assigned[net] = (level, left, right)
+    return assigned, len(levels)
 
-    side_start = core_half + 0.5
-    for index, (left, right) in enumerate(SIDE):
-        spine_x[left] = -(side_start + index * SLOT)
-        spine_x[right] = side_start + index * SLOT
-    plate_inner = side_start + len(SIDE) * SLOT + CHANNEL
-    spine_x["OUTP"] = -(plate_inner + 0.4)
-    spine_x["OUTN"] = plate_inner + 0.4
 
-    # ---- rows in y ----
-    connections = {}       # net -> list of y on its spine
+def place_row(entries):
+    """Items of a row and their left edges, centred on the axis."""
+    items = row_items(entries)
+    gaps = [0.0 if first[0] == second[0] == "res" else GAP
+            for first, second in zip(items, items[1:])]
+    total = sum(item_width(item) for item in items) + sum(gaps)
+    x = -total / 2
+    placed = []
+    for item, gap in zip(items, gaps + [0.0]):
+        placed.append((item, x))
+        x += item_width(item) + gap
+    return placed, total
 
-    def connect(net, y):
-        connections.setdefault(net, []).append(y)
 
-    y = 0.0
-    row_boxes = []
-    for kind, ring_net, placed in rows:
-        y_ring = y + RING
-        # Terminals per zone: (x, net) for the lower and upper zones.
-        lower, upper = [], []
-        for item, x in placed:
-            if item[0] == "res":
-                a, b = RES[item[1]][1], RES[item[1]][2]
-                lower.append((x + RESPITCH / 2, b))
-                upper.append((x + RESPITCH / 2, a))
-            else:
-                fingers = item[1]
-                x0 = x + (ISO_MARGIN if item[0] == "iso" else 0.0)
-                for index, net in enumerate(fingers.columns):
-                    lower.append((fingers.column_x(x0, index), net))
-                upper += fingers.risers(x0)
+def draw_row(d, kind, ring_net, placed, y, spine_x, connect):
+    """A row of devices with its two track zones and ring; returns its box."""
+    y_ring = y + RING
 
-        def tracks(terminals):
-            """Levels for the nets of a zone, both nets of a pair on one."""
-            spans = {}
-            for x, net in terminals:
-                spans.setdefault(net, []).append(x)
-            groups = {}
-            for net, xs in spans.items():
-                left, right = min(xs), max(xs)
-                if net in spine_x:
-                    left = min(left, spine_x[net])
-                    right = max(right, spine_x[net])
-                groups.setdefault(PARTNER.get(net, net), []).append(
-                    (left - 0.4, right + 0.4, net))
-            # Partners that cross each other take levels of their own.
-            for key, group in list(groups.items()):
-                if len(group) == 2 and not (group[0][1] + 0.3 < group[1][0]
-                                            or group[1][1] + 0.3 < group[0][0]):
-                    groups[key] = [group[0]]
-                    groups[group[1][2]] = [group[1]]
-            levels, assigned = [], {}
-            for group in sorted(groups.values(), key=min):
-                for level, used in enumerate(levels + [[]]):
-                    if all(right + 0.3 < a or b + 0.3 < left
-                           for left, right, _ in group for a, b in used):
-                        break
-                if level == len(levels):
-                    levels.append([])
-                for left, right, net in group:
-                    levels[level].append((left, right))
-                    assigned[net] = (level, left, right)
-            return assigned, len(levels)
-
-        low_tracks, low_count = tracks(lower)
-        high_tracks, high_count = tracks(upper)
-
-        # lower zone, devices, upper zone
-        zone_low = y_ring + 0.6
-        body_y0 = zone_low + low_count * PITCH + 0.5
-        iso_lift = ISO_MARGIN if any(i[0] == "iso" for i, _ in placed) else 0
-        height = 0.0
-        for item, x in placed:
-            if item[0] == "res":
-                height = max(height, 2 * HEAD + RES[item[1]][0] + 0.6)
-            elif item[0] == "iso":
-                height = max(height, item[1].width + 0.9 + 2 * ISO_MARGIN)
-            else:
-                height = max(height, iso_lift + item[1].width + 0.9)
-        zone_high = body_y0 + height + 0.5
-        ring_top = zone_high + high_count * PITCH + 0.3
-
-        # Level 0 of either zone is the one nearest the devices.
-        def low_y(net):
-            return body_y0 - 1.0 - low_tracks[net][0] * PITCH
-
-        def high_y(net):
-            return zone_high + high_tracks[net][0] * PITCH
-
-        # ---- devices ----
-        for item, x in placed:
-            if item[0] == "res":
-                name = item[1]
-                xc = x + RESPITCH / 2
-                ends, _ = draw_resistor(d, xc, body_y0 + 0.3, RES[name][0])
-                bottom, top = ends
-                yt = low_y(RES[name][2])
-                d.rect("m1", xc - 0.13, yt - 0.16, xc + 0.13, bottom[1])
-                via12(d, xc, yt)
-                yt = high_y(RES[name][1])
-                d.rect("m1", xc - 0.13, top[0], xc + 0.13, yt + 0.16)
-                via12(d, xc, yt)
-                continue
+    # ---- terminals of the lower and upper zones ----
+    lower, upper = [], []
+    for item, x in placed:
+        if item[0] == "res":
+            lower.append((x + RESPITCH / 2, RES[item[1]][2]))
+            upper.append((x + RESPITCH / 2, RES[item[1]][1]))
+        else:
             fingers = item[1]
             x0 = x + (ISO_MARGIN if item[0] == "iso" else 0.0)
-            y0 = body_y0 + iso_lift
-            strips, risers, box = draw_fingers(d, fingers, x0, y0)
-            for xs, net, top in strips:
-                yt = low_y(net)
-                d.rect("m1", xs - 0.13, yt - 0.16, xs + 0.13, top)
-                via12(d, xs, yt)
-            for xr, net, bottom in risers:
-                yt = high_y(net)
-                d.rect("m1", xr - 0.13, bottom, xr + 0.13, yt + 0.16)
-                via12(d, xr, yt)
-            if item[0] == "iso":
-                draw_island(d, fingers, x0, y0, box, item[2],
-                            spine_x["VDD"], connect)
+            for index, net in enumerate(fingers.columns):
+                lower.append((fingers.column_x(x0, index), net))
+            upper += fingers.risers(x0)
+    low_tracks, low_count = assign_tracks(lower, spine_x)
+    high_tracks, high_count = assign_tracks(upper, spine_x)
 
-        # ---- tracks ----
-        for assigned, place in ((low_tracks, low_y), (high_tracks, high_y)):
-            for net, (level, left, right) in assigned.items():
-                yt = place(net)
-                d.rect("m2", left + 0.1, yt - TRACK / 2, right - 0.1,
-                       yt + TRACK / 2)
-                if net in spine_x:
-                    via23(d, spine_x[net], yt)
-                    connect(net, yt)
+    # ---- heights ----
+    zone_low = y_ring + 0.6
+    body_y0 = zone_low + low_count * PITCH + 0.5
+    iso_lift = ISO_MARGIN if any(i[0] == "iso" for i, _ in placed) else 0
+    height = 0.0
+    for item, x in placed:
+        if item[0] == "res":
+            height = max(height, 2 * HEAD + RES[item[1]][0] + 0.6)
+        elif item[0] == "iso":
+            height = max(height, item[1].width + 0.9 + 2 * ISO_MARGIN)
+        else:
+            height = max(height, iso_lift + item[1].width + 0.9)
+    zone_high = body_y0 + height + 0.5
+    ring_top = zone_high + high_count * PITCH + 0.3
 
-        # ---- ring and wells ----
-        xs = [x for _, x in placed]
-        left = xs[0] - 1.0
-        right = placed[-1][1] + item_width(placed[-1][0]) + 1.0
-        box = (min(left, spine_x[ring_net] - 1.0), y_ring,
-               max(right, spine_x[ring_net] + 1.0), ring_top)
-        edges = draw_tap_ring(d, box, "n" if kind == "p" else "p")
-        for edge in edges:
-            xr = spine_x[ring_net]
-            via12(d, xr, edge)
-            via23(d, xr, edge)
-            connect(ring_net, edge)
-        if kind == "p":
-            d.rect("nwell", box[0] - RING - 0.18, box[1] - RING - 0.18,
-                   box[2] + RING + 0.18, box[3] + RING + 0.18)
-        bank = [x for item, x in placed if item[0] == "res"]
-        if bank:
-            for layer in ("rpm", "psdm", "npc"):
-                d.rect(layer, bank[0] + 0.2, body_y0 + 0.1,
-                       bank[-1] + RESPITCH - 0.2, body_y0 + height - 0.1)
-        row_boxes.append((box[0] - RING, box[1] - RING, box[2] + RING,
-                          box[3] + RING))
-        y = ring_top + RING + ROWGAP
+    # Level 0 of either zone is the one nearest the devices.
+    def low_y(net):
+        return body_y0 - 1.0 - low_tracks[net][0] * PITCH
 
-    # ---- MIM columns ----
-    y_low = row_boxes[MIM_ROW][1]
+    def high_y(net):
+        return zone_high + high_tracks[net][0] * PITCH
+
+    # ---- devices ----
+    for item, x in placed:
+        if item[0] == "res":
+            name = item[1]
+            xc = x + RESPITCH / 2
+            bottom, top = draw_resistor(d, xc, body_y0 + 0.3, RES[name][0])
+            yt = low_y(RES[name][2])
+            d.rect("m1", xc - 0.13, yt - 0.16, xc + 0.13, bottom[1])
+            via12(d, xc, yt)
+            yt = high_y(RES[name][1])
+            d.rect("m1", xc - 0.13, top[0], xc + 0.13, yt + 0.16)
+            via12(d, xc, yt)
+            continue
+        fingers = item[1]
+        x0 = x + (ISO_MARGIN if item[0] == "iso" else 0.0)
+        y0 = body_y0 + iso_lift
+        strips, risers, box = draw_fingers(d, fingers, x0, y0)
+        for xs, net, top in strips:
+            yt = low_y(net)
+            d.rect("m1", xs - 0.13, yt - 0.16, xs + 0.13, top)
+            via12(d, xs, yt)
+        for xr, net, bottom in risers:
+            yt = high_y(net)
+            d.rect("m1", xr - 0.13, bottom, xr + 0.13, yt + 0.16)
+            via12(d, xr, yt)
+        if item[0] == "iso":
+            draw_island(d, fingers, x0, y0, box, item[2], spine_x["VDD"],
+                        connect)
+
+    # ---- tracks ----
+    for assigned, place in ((low_tracks, low_y), (high_tracks, high_y)):
+        for net, (level, left, right) in assigned.items():
+            yt = place(net)
+            d.rect("m2", left + 0.1, yt - TRACK / 2, right - 0.1,
+                   yt + TRACK / 2)
+            if net in spine_x:
+                via23(d, spine_x[net], yt)
+                connect(net, yt)
+
+    # ---- ring, wells and resistor implants ----
+    left = placed[0][1] - 1.0
+    right = placed[-1][1] + item_width(placed[-1][0]) + 1.0
+    box = (min(left, spine_x[ring_net] - 1.0), y_ring,
+           max(right, spine_x[ring_net] + 1.0), ring_top)
+    for edge in draw_tap_ring(d, box, "n" if kind == "p" else "p"):
+        via12(d, spine_x[ring_net], edge)
+        via23(d, spine_x[ring_net], edge)
+        connect(ring_net, edge)
+    if kind == "p":
+        d.rect("nwell", box[0] - RING - 0.18, box[1] - RING - 0.18,
+               box[2] + RING + 0.18, box[3] + RING + 0.18)
+    bank = [x for item, x in placed if item[0] == "res"]
+    if bank:
+        for layer in ("rpm", "psdm", "npc"):
+            d.rect(layer, bank[0] + 0.2, body_y0 + 0.1,
+                   bank[-1] + RESPITCH - 0.2, body_y0 + height - 0.1)
+    return (box[0] - RING, box[1] - RING, box[2] + RING, box[3] + RING)
+
+
+def draw_mim_columns(d, y_low, plate_inner, spine_x, connect):
+    """Cc2 and Cc1 of each side stacked on one bottom plate, the output."""
     for sign, plate in ((-1, "OUTP"), (+1, "OUTN")):
         names = [name for name in MIM if MIM[name][2] == plate]
         side = max(MIM[name][0] for name in names)
-        inner = plate_inner
         outer = plate_inner + 0.8 + 0.14 + side + 0.14
+        cx0 = plate_inner + 0.8 + 0.14
         yc = y_low
-        plate_y0 = yc
         for name in names:
-            size, top, bottom = MIM[name]
-            cx0 = inner + 0.8 + 0.14
+            size, top, _ = MIM[name]
             draw_mim(d, min(sign * cx0, sign * (cx0 + size)), yc + 0.14, size)
             strap_y = yc + 0.14 + size / 2
             xa, xb = sorted((sign * (cx0 + 0.5), spine_x[top]))
@@ -654,10 +623,41 @@ def layout():
             connect(top, strap_y + 0.3)
             yc += size + 0.28 + 0.84
         plate_y1 = yc - 0.84
-        xa, xb = sorted((sign * inner, sign * outer))
-        d.rect("m3", xa, plate_y0, xb, plate_y1)
-        connect(MIM[names[0]][2], plate_y0 + 0.2)
-        connect(MIM[names[0]][2], plate_y1 - 0.2)
+        xa, xb = sorted((sign * plate_inner, sign * outer))
+        d.rect("m3", xa, y_low, xb, plate_y1)
+        connect(plate, y_low + 0.2)
+        connect(plate, plate_y1 - 0.2)
+
+
+def layout():
+    d = Drawing("ota")
+    connections = {}
+
+    def connect(net, y):
+        connections.setdefault(net, []).append(y)
+
+    # ---- spine slots ----
+    spine_x = {}
+    for index, net in enumerate(CENTRE):
+        offset = (index + 1) // 2 * SLOT
+        spine_x[net] = offset if index % 2 == 0 else -offset
+    rows = [(kind, ring_net) + place_row(entries)
+            for kind, ring_net, entries in ROWS]
+    side_start = max(total for _, _, _, total in rows) / 2 + 2.0
+    for index, (left, right) in enumerate(SIDE):
+        spine_x[left] = -(side_start + index * SLOT)
+        spine_x[right] = side_start + index * SLOT
+    plate_inner = side_start + len(SIDE) * SLOT + CHANNEL
+    spine_x["OUTP"] = -(plate_inner + 0.4)
+    spine_x["OUTN"] = plate_inner + 0.4
+
+    # ---- rows, then the MIM columns beside them ----
+    y = 0.0
+    boxes = []
+    for kind, ring_net, placed, _ in rows:
+        boxes.append(draw_row(d, kind, ring_net, placed, y, spine_x, connect))
+        y = boxes[-1][3] + ROWGAP
+    draw_mim_columns(d, boxes[MIM_ROW][1], plate_inner, spine_x, connect)
 
     # ---- spines and port labels ----
     for net, ys in connections.items():
