@@ -102,7 +102,7 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "P1
 # (odd parts mirrored), devices interdigitated two fingers a letter on
 # their common source with dummy fingers at both ends, or an isolated p-well
 # around one of these. CTAIL is the tail of ota_cm1.
-#   well  ring     entries; pair and quad: names, pattern, dummies a side
+#   type  ring     entries; pair and quad: names, pattern, dummies a side
 ROWS = [
     ("n",     "VSS",   ["XMB23", "XMB22", "XMB4", "XMB8", "XMB", "XMB1",
                         "XRB7", "XRB8", "CM1.XR1", "XRB4", "XRB1", "XRB6",
