@@ -7,9 +7,9 @@ Ocosh hold amplifier alone, open-loop gain with a bench bias current
 vsup     vdd    0  {vdd}
 vvcm     vcm    0  {vcm}
 vp1e     p1e    0  0
-* The bias current is the value that XMB takes at tt, so the corners move
-* only the amplifier and not the reference.
-ibias    vdd    ibias  23.5u
+* The bias current is the 20 uA that the bias block delivers at tt, so the
+* corners move only the amplifier and not the reference.
+ibias    vdd    ibias  20u
 
 * ---- amplifier ----
 xota     vdd    0 inp inn outp outn cmc vbcm ibias p1e ota

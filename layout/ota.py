@@ -11,84 +11,91 @@ import gdstk
 # Device sizes
 # ============================================================================
 # W is the total width over nf fingers, as in netlist/ota.spice.
-#  name       type    W      L     nf  drain   gate    source  body
+#    name       type       W    L       nf drain    gate     source   body
 MOS = {
-    "XMB":    ("n",    4.7,  1.0,   1, "IBIAS", "IBIAS", "VSS",  "VSS"),
-    "XMB1":   ("n",    4.0,  1.0,   1, "VBP1",  "IBIAS", "VSS",  "VSS"),
-    "XMB2":   ("n",    4.0,  1.0,   1, "VBPC",  "IBIAS", "VSS",  "VSS"),
-    "XMB5":   ("p",    4.0,  0.8,   1, "DP1",   "VBP1",  "VDD",  "VDD"),
-    "XMB6":   ("p",    4.0,  0.8,   1, "VBT",   "VBP1",  "VDD",  "VDD"),
-    "XMB7":   ("p",    4.0,  0.8,   1, "VBNC",  "VBP1",  "VDD",  "VDD"),
-    "XMB19":  ("p",    4.0,  0.8,   1, "VTC",   "VBP1",  "VDD",  "VDD"),
-    "XMB13":  ("p",    4.0,  0.8,   1, "VREFX", "VBP1",  "VDD",  "VDD"),
-    "XMB21":  ("p",    4.0,  0.8,   1, "VBT2",  "VBP1",  "VDD",  "VDD"),
-    "XMB8":   ("n",   18.0,  0.5,   2, "DT",    "VBT",   "VSS",  "VSS"),
-    "XMB20":  ("nl",   8.0,  0.5,   1, "VTC",   "VTC",   "NTC",  "VSS"),
-    "XMB9":   ("pl",   8.0,  0.5,   1, "VBPC",  "VBPC",  "NPC",  "VDD"),
-    "XMB10":  ("nl",   5.0,  0.15,  1, "VBNC",  "VBNC",  "NNC",  "VSS"),
-    "XMB14":  ("nl",   5.0,  0.35,  2, "VREFX", "VREFX", "NRX",  "VSS"),
-    "XMB22":  ("n",    6.0,  0.5,   1, "DT2",   "VBT2",  "VSS",  "VSS"),
-    "XMB23":  ("n",    2.5,  2.0,   1, "VBN2",  "VBN2",  "VSS",  "VSS"),
-    "XMB24":  ("p",    4.0,  0.8,   1, "VBN2",  "VBP1",  "VDD",  "VDD"),
-    "XMB4":   ("n",    7.8,  0.5,   1, "VBCM",  "VBT2",  "VSS",  "VSS"),
-    "XMB12":  ("p",    4.6,  0.5,   1, "DCM",   "VBCM",  "VDD",  "VDD"),
-    "XMB15":  ("p",    4.6,  0.5,   1, "DCM",   "VBCM",  "VDD",  "VDD"),
-    "XM1":    ("nl",  64.0,  0.25, 16, "FA",    "INP",   "TAIL", "VSS"),
-    "XM2":    ("nl",  64.0,  0.25, 16, "FB",    "INN",   "TAIL", "VSS"),
-    "XM3":    ("n",  360.0,  0.5,  40, "TB",    "VBT",   "VSS",  "VSS"),
-    "XM3C":   ("nl", 300.0,  0.5,  30, "TAIL",  "VTC",   "TB",   "VSS"),
-    "XM4":    ("p",  140.0,  0.8,  14, "FA",    "VBP1",  "VDD",  "VDD"),
-    "XM5":    ("p",  140.0,  0.8,  14, "FB",    "VBP1",  "VDD",  "VDD"),
-    "XM6":    ("pl", 260.0,  0.5,  26, "XP",    "VBPC",  "FA",   "VDD"),
-    "XM7":    ("pl", 260.0,  0.5,  26, "XN",    "VBPC",  "FB",   "VDD"),
-    "XM8":    ("nl", 150.0,  0.15, 30, "XP",    "VBNC",  "SP",   "VSS"),
-    "XM9":    ("nl", 150.0,  0.15, 30, "XN",    "VBNC",  "SN",   "VSS"),
-    "XM10":   ("n",   20.0,  2.0,   2, "SP",    "VBN2",  "VSS",  "VSS"),
-    "XM11":   ("n",   20.0,  2.0,   2, "SN",    "VBN2",  "VSS",  "VSS"),
-    "XM12":   ("n",   20.0,  2.0,   2, "SP",    "VBN2",  "VSS",  "VSS"),
-    "XM13":   ("n",   20.0,  2.0,   2, "SN",    "VBN2",  "VSS",  "VSS"),
-    "XM22":   ("n",   15.0,  2.0,   2, "SP",    "CMFS",  "VSS",  "VSS"),
-    "XM23":   ("n",   15.0,  2.0,   2, "SN",    "CMFS",  "VSS",  "VSS"),
-    "XM14":   ("nl",  24.0,  0.15,  3, "XP",    "P1E",   "XN",   "XN"),
-    "XM15":   ("nl", 150.0,  0.35, 60, "OUTP",  "XP",    "S2",   "VSS"),
-    "XM16":   ("nl", 150.0,  0.35, 60, "OUTN",  "XN",    "S2",   "VSS"),
-    "XM21":   ("n",  420.0,  0.5,  42, "S2",    "VBT2",  "VSS",  "VSS"),
-    "XM17":   ("p",  110.0,  0.5,  22, "OUTP",  "CMC",   "VDD",  "VDD"),
-    "XM18":   ("p",  110.0,  0.5,  22, "OUTN",  "CMC",   "VDD",  "VDD"),
-    "XM19":   ("p",  110.0,  0.5,  22, "OUTP",  "CMC",   "VDD",  "VDD"),
-    "XM20":   ("p",  110.0,  0.5,  22, "OUTN",  "CMC",   "VDD",  "VDD"),
-    "CM1.XM1": ("p",  16.0,  0.8,   4, "CTAIL", "VBP1",  "VDD",  "VDD"),
-    "CM1.XM2": ("pl", 20.0,  0.35,  4, "DUMP",  "XP",    "CTAIL", "CTAIL"),
-    "CM1.XM3": ("pl", 20.0,  0.35,  4, "DUMP",  "XN",    "CTAIL", "CTAIL"),
-    "CM1.XM4": ("pl", 20.0,  0.35,  4, "CMFS",  "VREFX", "CTAIL", "CTAIL"),
-    "CM1.XM5": ("pl", 20.0,  0.35,  4, "CMFS",  "VREFX", "CTAIL", "CTAIL"),
-    "CM1.XM6": ("n",   5.0,  2.0,   1, "DUMP",  "DUMP",  "VSS",  "VSS"),
-    "CM1.XM7": ("n",   8.0,  2.0,   1, "DS",    "CMFS",  "VSS",  "VSS"),
+    "CM1.XM1": ("p",      12,   0.8,   3, "CTAIL", "VBP1",  "VDD",   "VDD"),
+    "CM1.XM2": ("pl",     40,  0.35,   8, "VSS",   "XP",    "CTAIL", "CTAIL"),
+    "CM1.XM3": ("pl",     40,  0.35,   8, "VSS",   "XN",    "CTAIL", "CTAIL"),
+    "CM1.XM4": ("pl",     20,  0.35,   4, "CMFS",  "VREFX", "CTAIL", "CTAIL"),
+    "CM1.XM5": ("pl",     20,  0.35,   4, "CMFS",  "VREFX", "CTAIL", "CTAIL"),
+    "CM1.XM7": ("n",       8,     1,   1, "DS",    "CMFS",  "VSS",   "VSS"),
+    "XMB":     ("n",     4.7,     1,   1, "IBIAS", "IBIAS", "VSS",   "VSS"),
+    "XMB1":    ("n",       8,     1,   2, "VBP1",  "IBIAS", "VSS",   "VSS"),
+    "XMB2":    ("n",       8,     1,   2, "VBPC",  "IBIAS", "VSS",   "VSS"),
+    "XMB5":    ("p",       8,   0.8,   2, "DP1",   "VBP1",  "VDD",   "VDD"),
+    "XMB6":    ("p",       8,   0.8,   2, "VBT",   "VBP1",  "VDD",   "VDD"),
+    "XMB7":    ("p",       8,   0.8,   2, "VBNC",  "VBP1",  "VDD",   "VDD"),
+    "XMB19":   ("p",       8,   0.8,   2, "VTC",   "VBP1",  "VDD",   "VDD"),
+    "XMB13":   ("p",       8,   0.8,   2, "VREFX", "VBP1",  "VDD",   "VDD"),
+    "XMB21":   ("p",       8,   0.8,   2, "VBT2",  "VBP1",  "VDD",   "VDD"),
+    "XMB8":    ("n",      36,   0.5,   4, "DT",    "VBT",   "VSS",   "VSS"),
+    "XMB8C":   ("nl",     40,   0.5,   4, "VBT",   "VTC",   "DT",    "VSS"),
+    "XMB20":   ("nl",      8,   0.5,   1, "VTC",   "VTC",   "NTC",   "VSS"),
+    "XMB9":    ("pl",     16,   0.5,   2, "VBPC",  "VBPC",  "NPC",   "VDD"),
+    "XMB10":   ("nl",     10,  0.15,   2, "VBNC",  "VBNC",  "NNC",   "VSS"),
+    "XMB14":   ("nl",     10,  0.35,   4, "VREFX", "VREFX", "NRX",   "VSS"),
+    "XMB22":   ("n",      12,   0.5,   2, "DT2",   "VBT2",  "VSS",   "VSS"),
+    "XMB23":   ("n",       5,     2,   2, "VBN2",  "VBN2",  "VSS",   "VSS"),
+    "XMB24":   ("p",       8,   0.8,   2, "VBN2",  "VBP1",  "VDD",   "VDD"),
+    "XMB4":    ("n",    15.6,   0.5,   2, "VBCM",  "VBT2",  "VSS",   "VSS"),
+    "XMB12":   ("p",     9.2,   0.5,   2, "DCM",   "VBCM",  "VDD",   "VDD"),
+    "XMB15":   ("p",     9.2,   0.5,   2, "DCM",   "VBCM",  "VDD",   "VDD"),
+    "XM1":     ("nl",    128,  0.15,  32, "FA",    "INP",   "TAIL",  "TAIL"),
+    "XM2":     ("nl",    128,  0.15,  32, "FB",    "INN",   "TAIL",  "TAIL"),
+    "XM3":     ("n",     900,   0.5, 100, "TB",    "VBT",   "VSS",   "VSS"),
+    "XM3C":    ("nl",    750,   0.5,  75, "TAIL",  "VTC",   "TB",    "VSS"),
+    "XM4":     ("p",     350,   0.8,  35, "FA",    "VBP1",  "VDD",   "VDD"),
+    "XM5":     ("p",     350,   0.8,  35, "FB",    "VBP1",  "VDD",   "VDD"),
+    "XM6":     ("pl",    650,   0.5,  65, "XP",    "VBPC",  "FA",    "VDD"),
+    "XM7":     ("pl",    650,   0.5,  65, "XN",    "VBPC",  "FB",    "VDD"),
+    "XM8":     ("nl",    375,  0.15,  75, "XP",    "VBNC",  "SP",    "VSS"),
+    "XM9":     ("nl",    375,  0.15,  75, "XN",    "VBNC",  "SN",    "VSS"),
+    "XM10":    ("n",      50,     2,   5, "SP",    "VBN2",  "VSS",   "VSS"),
+    "XM11":    ("n",      50,     2,   5, "SN",    "VBN2",  "VSS",   "VSS"),
+    "XM12":    ("n",      50,     2,   5, "SP",    "VBN2",  "VSS",   "VSS"),
+    "XM13":    ("n",      50,     2,   5, "SN",    "VBN2",  "VSS",   "VSS"),
+    "XM22":    ("n",      48,     1,   6, "SP",    "CMFS",  "VSS",   "VSS"),
+    "XM23":    ("n",      48,     1,   6, "SN",    "CMFS",  "VSS",   "VSS"),
+    "XM14":    ("nl",     96,  0.15,  12, "XP",    "P1E",   "XN",    "XN"),
+    "XM15":    ("nl",    150,  0.35,  60, "OUTP",  "XP",    "S2",    "VSS"),
+    "XM16":    ("nl",    150,  0.35,  60, "OUTN",  "XN",    "S2",    "VSS"),
+    "XM21":    ("n",     420,   0.5,  42, "S2",    "VBT2",  "VSS",   "VSS"),
+    "XM17":    ("p",     110,   0.5,  22, "OUTP",  "CMC",   "VDD",   "VDD"),
+    "XM18":    ("p",     110,   0.5,  22, "OUTN",  "CMC",   "VDD",   "VDD"),
+    "XM19":    ("p",     110,   0.5,  22, "OUTP",  "CMC",   "VDD",   "VDD"),
+    "XM20":    ("p",     110,   0.5,  22, "OUTN",  "CMC",   "VDD",   "VDD"),
 }
 
 # res_high_po, w = 0.35 um; the third terminal is the substrate (VSS)
-#  name        l      end a    end b
+#    name         l    end a   end b
 RES = {
-    "XRB1":    (15.0, "VDD",   "NPC"),
-    "XRB2":    (21.0, "NNC",   "VSS"),
-    "XRB4":    ( 9.5, "DCM",   "VBCM"),
-    "XRB5":    (20.0, "DP1",   "VBP1"),
-    "XRB6":    (16.0, "VBT",   "DT"),
-    "XRB7":    ( 4.5, "NTC",   "VSS"),
-    "XRB8":    ( 9.0, "NRX",   "VSS"),
-    "XRB9":    (16.0, "VBT2",  "DT2"),
-    "CM1.XR1": ( 5.0, "CMFS",  "DS"),
+    "CM1.XR1": ( 2.5, "CMFS", "DS"),
+    "XRB1":    ( 9.5, "VDD",  "NPC"),
+    "XRB2":    (  12, "NNC",  "VSS"),
+    "XRB4":    (4.75, "DCM",  "VBCM"),
+    "XRB5":    (  10, "DP1",  "VBP1"),
+    "XRB7":    ( 1.2, "NTC",  "VSS"),
+    "XRB8":    ( 4.6, "NRX",  "VSS"),
+    "XRB9":    ( 5.5, "VBT2", "DT2"),
 }
 
 # cap_mim_m3_1, square; the top plate is the first net
-#  name       side   top    bottom
+#    name       side  top   bottom
 MIM = {
-    "XCC2P1": (22.2, "SP",  "OUTP"),
-    "XCC2P2": (22.2, "SP",  "OUTP"),
-    "XCC1P":  (11.0, "XP",  "OUTP"),
-    "XCC2N1": (22.2, "SN",  "OUTN"),
-    "XCC2N2": (22.2, "SN",  "OUTN"),
-    "XCC1N":  (11.0, "XN",  "OUTN"),
+    "XCC2P1": (22.2, "SP", "OUTP"),
+    "XCC2P2": (22.2, "SP", "OUTP"),
+    "XCC2P3": (22.2, "SP", "OUTP"),
+    "XCC2P4": (22.2, "SP", "OUTP"),
+    "XCC2P5": (22.2, "SP", "OUTP"),
+    "XCC2P6": (22.2, "SP", "OUTP"),
+    "XCC2N1": (22.2, "SN", "OUTN"),
+    "XCC2N2": (22.2, "SN", "OUTN"),
+    "XCC2N3": (22.2, "SN", "OUTN"),
+    "XCC2N4": (22.2, "SN", "OUTN"),
+    "XCC2N5": (22.2, "SN", "OUTN"),
+    "XCC2N6": (22.2, "SN", "OUTN"),
+    "XCC1P":  (11.0, "XP", "OUTP"),
+    "XCC1N":  (11.0, "XN", "OUTN"),
 }
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "P1E"]
@@ -104,13 +111,12 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "P1
 # around one of these. CTAIL is the tail of ota_cm1.
 #   type  ring     entries; pair and quad: names, pattern, dummies a side
 ROWS = [
-    ("n",     "VSS",   ["XMB23", "XMB22", "XMB4", "XMB8", "XMB", "XMB1",
-                        "XRB7", "XRB8", "CM1.XR1", "XRB4", "XRB1", "XRB6",
-                        "XRB9", "XRB5", "XRB2",
-                        "XMB2", "XMB20", "XMB10", "XMB14", "CM1.XM6",
-                        "CM1.XM7"]),
+    ("n",     "VSS",   ["XMB23", "XMB22", "XMB4", "XMB8", "XMB8C", "XMB",
+                        "XMB1", "XRB7", "XRB8", "CM1.XR1", "XRB4", "XRB1",
+                        "XRB9", "XRB5", "XRB2", "XMB2", "XMB20", "XMB10",
+                        "XMB14", "CM1.XM7"]),
     ("n",     "VSS",   [("part", "XM21", 0, 2), "XM3", ("part", "XM21", 1, 2)]),
-    ("n",     "VSS",   ["XM22", "XM3C", "XM23"]),
+    ("n",     "VSS",   ["XM22", "XM3C", ("mirror", "XM23")]),
     ("n",     "VSS",   ["XM10", "XM12",
                         ("iso", "TAIL", ("pair", ["XM1", "XM2"], "ABBA", 2)),
                         ("mirror", "XM13"), ("mirror", "XM11")]),
@@ -119,18 +125,18 @@ ROWS = [
     ("p",     "VDD",   ["XM17", "XM19", ("mirror", "XM20"),
                         ("mirror", "XM18")]),
     ("p",     "VDD",   ["XM6", ("mirror", "XM7")]),
-    ("p",     "VDD",   ["XM4", "XMB5", "XMB6", "XMB7", "XMB19", "XMB13",
-                        "CM1.XM1", "XMB21", "XMB24", "XMB12", "XMB15",
-                        "XMB9", ("mirror", "XM5")]),
-    ("p",     "CTAIL", [("quad", ["CM1.XM2", "CM1.XM4", "CM1.XM5",
-                                  "CM1.XM3"], "ABCDDCBA", 1)]),
+    ("p",     "VDD",   ["XM4", ("mirror", "XM5")]),
+    ("p",     "VDD",   ["XMB5", "XMB6", "XMB7", "XMB19", "XMB13", "CM1.XM1",
+                        "XMB21", "XMB24", "XMB12", "XMB15", "XMB9"]),
+    ("p",     "CTAIL", [("quad", ["CM1.XM2", "CM1.XM3", "CM1.XM4",
+                                  "CM1.XM5"], "ABCDBAABDCBA", 1)]),
 ]
 
 # Vertical spines (metal 3). Centre nets sit on slots around the axis in
 # this order, side nets on the P side and mirrored on the N side.
 CENTRE = ["VSS", "VDD", "CTAIL", "INP", "INN", "TAIL", "S2", "TB", "VBT",
           "VTC", "VBT2", "VBN2", "CMFS", "VBNC", "VBPC", "VBP1", "CMC",
-          "P1E", "IBIAS", "VBCM", "VREFX", "DUMP", "DS", "DT", "DT2",
+          "P1E", "IBIAS", "VBCM", "VREFX", "DS", "DT", "DT2",
           "NTC", "NPC", "NNC", "NRX", "DP1", "DCM"]
 SIDE = [("SP", "SN"), ("XP", "XN"), ("FA", "FB")]
 
@@ -139,7 +145,7 @@ PAIRS = SIDE + [("OUTP", "OUTN"), ("INP", "INN")]
 PARTNER = {right: left for left, right in PAIRS}
 
 # The MIM columns stand beside the rows from this one up.
-MIM_ROW = 3
+MIM_ROW = 2
 
 # ============================================================================
 # Layers and rules
