@@ -120,8 +120,8 @@ ROWS = [
     ("n",     "VSS",   ["XM10", "XM12",
                         ("iso", "TAIL", ("pair", ["XM1", "XM2"], "ABBA", 2)),
                         ("mirror", "XM13"), ("mirror", "XM11")]),
-    ("n",     "VSS",   ["XM8", ("iso", "XN", "XM14"), ("mirror", "XM9")]),
-    ("n",     "VSS",   ["XM15", ("mirror", "XM16")]),
+    ("n",     "VSS",   ["XM8", ("mirror", "XM9")]),
+    ("n",     "VSS",   ["XM15", ("iso", "XN", "XM14"), ("mirror", "XM16")]),
     ("p",     "VDD",   ["XM17", "XM19", ("mirror", "XM20"),
                         ("mirror", "XM18")]),
     ("p",     "VDD",   ["XM6", ("mirror", "XM7")]),
@@ -476,15 +476,17 @@ def assign_tracks(terminals, spine_x):
         groups.setdefault(PARTNER.get(net, net), []).append(
             (left - 0.4, right + 0.4, net))
 
-    # Partners that cross each other take levels of their own.
-    for key, group in list(groups.items()):
+    # Partners that cross each other take neighbouring levels of their own.
+    order = []
+    for group in sorted(groups.values(), key=min):
         if len(group) == 2 and not (group[0][1] + 0.3 < group[1][0]
                                     or group[1][1] + 0.3 < group[0][0]):
-            groups[key] = [group[0]]
-            groups[group[1][2]] = [group[1]]
+            order += [[group[0]], [group[1]]]
+        else:
+            order.append(group)
 
     levels, assigned = [], {}
-    for group in sorted(groups.values(), key=min):
+    for group in order:
         for level, used in enumerate(levels + [[]]):
             if all(right + 0.3 < a or b + 0.3 < left
                    for left, right, _ in group for a, b in used):
@@ -659,10 +661,16 @@ def layout():
     spine_x["OUTN"] = plate_inner + 0.4
 
     # ---- rows, then the MIM columns beside them ----
+    # A deep n-well keeps 4.5 um from the n-well of the row above it.
     y = 0.0
     boxes = []
     for kind, ring_net, placed, _ in rows:
+        if kind == "p" and boxes:
+            y = max(y, deep_top + 4.5 + 0.2)
         boxes.append(draw_row(d, kind, ring_net, placed, y, spine_x, connect))
+        deep = [shape.bounding_box()[1][1] for shape in d.cell.polygons
+                if (shape.layer, shape.datatype) == L["dnwell"]]
+        deep_top = max(deep, default=-1e9)
         y = boxes[-1][3] + ROWGAP
     draw_mim_columns(d, boxes[MIM_ROW][1], plate_inner, spine_x, connect)
 
