@@ -19,14 +19,8 @@ Ocosh hold error less the settled offset, for mismatch samples
 .csparam tstop  = {tstop}
 
 * ============================================================================
-* Supply, reference and control
+* Clock and input, +-FS/2 steps
 * ============================================================================
-vsup   vdd  0    {vdd}
-vgnd   vss  0    0
-vref   vcms 0    {vcm}
-rvcm   vcms vcm  50
-vpd    pds  0    pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0)
-rpd    pds  pd   50
 vclk   clks 0    pwl(0 0
 + 49.9375n 0 50.0625n {vdd} 74.9375n {vdd} 75.0625n 0
 + 99.9375n 0 100.0625n {vdd} 124.9375n {vdd} 125.0625n 0
@@ -37,11 +31,7 @@ vclk   clks 0    pwl(0 0
 + 349.9375n 0 350.0625n {vdd} 374.9375n {vdd} 375.0625n 0
 + 399.9375n 0 400.0625n {vdd} 424.9375n {vdd} 425.0625n 0
 + 724.9375n 0 725.0625n {vdd} 749.9375n {vdd} 750.0625n 0)
-rclk   clks clk  50
 
-* ============================================================================
-* Input, +-FS/2 steps
-* ============================================================================
 vdiffp inps vcms pwl(0 {-fs/4}
 + 37.4375n {-fs/4} 37.5625n {fs/4}
 + 87.4375n {fs/4} 87.5625n {-fs/4}
@@ -64,45 +54,25 @@ vdiffn inns vcms pwl(0 {fs/4}
 + 387.4375n {-fs/4} 387.5625n {fs/4}
 + 437.4375n {fs/4} 437.5625n {-fs/4}
 + 762.4375n {-fs/4} 762.5625n {fs/4})
-rinp   inps inp  50
-rinn   inns inn  50
 
 * ============================================================================
-* Device under test and loads
-* ============================================================================
-xdut   vdd vss inp inn vcm clk pd outp outn ocosh
-xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* ============================================================================
-* Run and measurements
+* Run
 * ============================================================================
 .control
 set num_threads=1
+set judged = ( 6 7 8 9 )
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
 tran 20p $&tstop 0 20p
+.endc
 
-let half  = mean(v(vdd))/2
-let vin   = v(inp) - v(inn)
-let vout  = v(outp) - v(outn)
-let valid = 1
+.include hold_step.inc
 
-* ---- sampled levels and errors ----
-let t0s   = vector(4)
-let vsamp = vector(4)
-let h = 0
-foreach edge 6 7 8 9
-  let t0 = -1
-  meas tran t0 when v(clk)=half fall=$edge
-  let vs = 1e3
-  meas tran vs find vin at=$&t0
-  if (t0 < 0) | (abs(vs) > 10)
-    let valid = 0
-  end
-  let t0s[h]   = t0
-  let vsamp[h] = vs
-  let h = h + 1
-end
+* ============================================================================
+* Measurements
+* ============================================================================
+.control
+
+* ---- sampled levels ----
 if valid = 1
   if (abs(vsamp[0] + 0.6) > 0.1) | (abs(vsamp[1] - 0.6) > 0.1) | (abs(vsamp[2] + 0.6) > 0.1) | (abs(vsamp[3] - 0.6) > 0.1)
     echo "step_offset: the holds did not sample -FS/2, +FS/2, -FS/2, +FS/2"
@@ -134,20 +104,13 @@ if valid = 1
 end
 
 * ---- judged holds less the offset ----
+* The window's extremes less the offset give the worst magnitude left.
 if valid = 1
   let offset = (em + ep)/2
   let worst  = 0
   let h = 0
   while h < 3
-    let tfrom = t0s[h] + 18n
-    let tto   = t0s[h] + 24.5n
-    let rest  = abs(vout - vsamp[h] - offset)
-    let wn = -1
-    meas tran wn max rest from=$&tfrom to=$&tto
-    if wn < 0
-      let valid = 0
-    end
-    let worst = max(worst, wn)
+    let worst = max(worst, max(errhigh[h] - offset, offset - errlow[h]))
     let h = h + 1
   end
 end
