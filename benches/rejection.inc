@@ -1,0 +1,153 @@
+* ============================================================================
+* rejection.inc  stimulus and tone measurement of the rejection benches
+* ============================================================================
+* The deck that includes this file drives vdd and vss against the bench
+* ground 0, with the tone of amplitude tone at ftone on one of them.
+
+* ============================================================================
+* Timing
+* ============================================================================
+* CLK falls through 50 % at t0 = 25 ns + k * 50 ns. PD is released at tpark,
+* the first hold after that is k = 0, and holds 0 to nwarm-1 are dropped.
+* Eight holds are dropped because the output common mode takes about six
+* holds to settle after PD falls. The edge parameter is the whole linear
+* ramp, so 10 to 90 % takes 100 ps.
+.param period = 50n  edge = 125p  tpark = 100n  nwarm = 8  nrecord = 16
+.param tone   = 20m  tonebin = 4
+.param tfirst = {25n + period*(ceil((tpark - 25n)/period) + nwarm)}
+.param tstop  = {tfirst + (nrecord-1)*period + 24.5n}
+.csparam period   = {period}
+.csparam nrecord  = {nrecord}
+.csparam tfirst   = {tfirst}
+.csparam tstop    = {tstop}
+.csparam tone     = {tone}
+.csparam tonebin  = {tonebin}
+
+* ---- judged level ----
+* The held output must sit within the hold-error limit of the sampled level
+* plus the offset of the tone-free run. That offset is bounded by the output
+* offsets of the step_offset mismatch samples (-3.5 to +3.8 mV over eight
+* samples at tt), rounded up to 4 mV, so that a circuit which never holds
+* cannot pass on its own level.
+.param holdlimit = 1.2m  offsetbound = 4m
+.csparam holdlimit   = {holdlimit}
+.csparam offsetbound = {offsetbound}
+
+* ============================================================================
+* Reference and control
+* ============================================================================
+vref   vcms 0   {vcm}
+rvcm   vcms vcm 50
+vpd    pds  0   pwl(0 {vdd} {tpark} {vdd} {tpark+edge} 0)
+rpd    pds  pd  50
+vclk   clks 0   pulse(0 {vdd} 0 {edge} {edge} {period/2-1.5*edge} {period})
+rclk   clks clk 50
+
+* ============================================================================
+* Input at +FS/4, differential +0.3 V
+* ============================================================================
+vinp   inps 0   {vcm+0.15}
+vinn   inns 0   {vcm-0.15}
+rinp   inps inp 50
+rinn   inns inn 50
+
+* ============================================================================
+* Device under test and loads
+* ============================================================================
+xdut   vdd vss inp inn vcm clk pd outp outn ocosh
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* ============================================================================
+* Runs and measurements
+* ============================================================================
+* The record is 16 samples at 20 MS/s, so the bins are 1.25 MHz apart. A
+* 5 MHz tone falls in bin 4, and 45 MHz aliases to 45 - 40 = 5 MHz, also
+* bin 4. Both are coherent over the 800 ns record, so no window is needed.
+* The same sample is run again with the tone set to zero, and the tone is
+* judged on the difference of the two records, which removes the start-up
+* residue and the offset.
+.control
+set num_threads=1
+let amplitude = tone
+save v(outp) v(outn) v(inp) v(inn)
+tran 0.1n $&tstop
+set toneplot = $curplot
+alterparam tone = 0
+reset
+tran 0.1n $&tstop
+set quietplot = $curplot
+
+* ---- held and sampled levels at each t0 ----
+let bad = 0
+foreach plot $toneplot $quietplot
+  setplot $plot
+  let vout   = v(outp) - v(outn)
+  let vin    = v(inp) - v(inn)
+  let heldk  = vector(nrecord)
+  let levelk = vector(nrecord)
+  let k = 0
+  while k < nrecord
+    let tsample = tfirst + k*period
+    let tread   = tsample + 18n
+    let sample  = 1e3
+    let level   = 1e3
+    meas tran sample find vout at=$&tread
+    meas tran level  find vin  at=$&tsample
+    if (abs(sample) > 10) | (abs(level) > 10)
+      let bad = bad + 1
+    end
+    let heldk[k]  = sample
+    let levelk[k] = level
+    let k = k + 1
+  end
+end
+setplot $quietplot
+let tonerec = {$toneplot}.heldk - heldk
+let error   = vector(2*nrecord)
+let k = 0
+while k < nrecord
+  let error[k]         = {$toneplot}.heldk[k] - {$toneplot}.levelk[k]
+  let error[nrecord+k] = heldk[k] - levelk[k]
+  let k = k + 1
+end
+
+* ---- held level against the sampled level ----
+let valid = 1
+if bad > 0
+  echo "rejection: $&bad held or sampled levels could not be read"
+  let valid = 0
+end
+if valid = 1
+  let offset         = mean(heldk - levelk)
+  let spread         = vecmax(abs(error - offset))
+  let offset_mv      = 1e3*offset
+  let held_spread_mv = 1e3*spread
+  echo "offset_mv = $&offset_mv"
+  echo "held_spread_mv = $&held_spread_mv"
+  if abs(offset) > offsetbound
+    echo "rejection: the tone-free held level is $&offset_mv mV from the sampled level"
+    let valid = 0
+  end
+  if spread > holdlimit
+    echo "rejection: a held sample is $&held_spread_mv mV from the sampled level less the offset"
+    let valid = 0
+  end
+end
+
+* ---- tone at bin 4 ----
+if valid = 1
+  let n       = vector(nrecord)
+  let re      = 2*mean(tonerec*cos(2*pi*tonebin*n/nrecord))
+  let im      = 2*mean(tonerec*sin(2*pi*tonebin*n/nrecord))
+  let toneout = sqrt(re*re + im*im)
+  let rej_db  = 20*log10(amplitude/toneout)
+  echo "rej_db = $&rej_db"
+end
+
+* ---- run time ----
+let sim_us = 2*tstop*1e6
+echo "sim_us = $&sim_us"
+rusage time
+quit
+.endc
