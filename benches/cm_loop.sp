@@ -86,9 +86,9 @@ vfsn     xsn2   qn    dc 0 ac 1
 
 * ---- DC closure of the output CM loop, both copies ----
 * CMCS is a capacitive node of the CMFB, tied through 1 GH to the output CM
-* less (VCM - VBCM), the charge that the refresh holds on each sense
-* capacitor, so the loop is closed at DC and open at every frequency judged
-* (1 kHz and up). The outputs are joined at DC by the same means.
+* less the shift that the CMFB holds between them in the settled holds of the
+* whole circuit, so the loop is closed at DC and open at every frequency
+* judged (1 kHz and up). The outputs are joined at DC by the same means.
 lop1     outp1  ocm1  1G
 lon1     outn1  ocm1  1G
 vshift1  ocm1   cmdc1 0.25
@@ -98,24 +98,31 @@ lon2     outn2  ocm2  1G
 vshift2  ocm2   cmdc2 0.25
 lcmc2    cmdc2  cmcs2 1G
 
+.include settled_cm.inc
+
 .control
 set num_threads=1
 
-* ---- operating point, refresh level ----
+* ---- operating point from the settled holds ----
+* The output CM of this operating point must lie within cmopbound of the
+* settled holds, or the loops are judged about a state the circuit never has.
+if $settled_ok = 0
+  echo "cm_loop: the output CM of the whole circuit did not settle"
+  quit
+end
+let shift = $settled_cm - $settled_cmc
+alter vshift1 dc = $&shift
+alter vshift2 dc = $&shift
 op
-let shift1 = v(vcm1) - v(vbcm1)
-let shift2 = v(vcm2) - v(vbcm2)
-alter vshift1 dc = $&shift1
-alter vshift2 dc = $&shift2
-op
-let shift1 = v(vcm1) - v(vbcm1)
-let shift2 = v(vcm2) - v(vbcm2)
-alter vshift1 dc = $&shift1
-alter vshift2 dc = $&shift2
-op
-let out_cm_v = (v(outp1) + v(outn1))/2
-let xcm_v    = (v(xp2) + v(xn2))/2
-print out_cm_v xcm_v
+let out_cm_v      = $settled_cm
+let out_cm_ac_v   = (v(outp1) + v(outn1))/2
+let cm_op_diff_mv = 1e3*(out_cm_ac_v - out_cm_v)
+let xcm_v         = (v(xp2) + v(xn2))/2
+print out_cm_v out_cm_ac_v cm_op_diff_mv xcm_v
+if abs(out_cm_ac_v - out_cm_v) > cmopbound
+  echo "cm_loop: the operating point's output CM is off the settled holds"
+  quit
+end
 
 * ---- loop gains ----
 ac dec 40 1e3 10e9

@@ -52,9 +52,10 @@ iinjn    0      xinn dc 0 ac 0 180
 
 * ---- DC paths ----
 * The top plates float in hold and take VCM through 1 GH. CMC is a capacitive
-* node of the CMFB, tied through 1 GH to the output CM less (VCM - VBCM), the
-* charge that the refresh holds on each sense capacitor, so the output CM loop
-* is closed at DC. Both are open at every frequency judged (1 kHz and up).
+* node of the CMFB, tied through 1 GH to the output CM less the shift that
+* the CMFB holds between them in the settled holds of the whole circuit, so
+* the output CM loop is closed at DC. Both are open at every frequency judged
+* (1 kHz and up).
 ltpp     tpp    vcm   1G
 ltpn     tpn    vcm   1G
 lop      outp   ocm   1G
@@ -62,19 +63,29 @@ lon      outn   ocm   1G
 vshift   ocm    cmcdc 0.25
 lcmc     cmcdc  cmc   1G
 
+.include settled_cm.inc
+
 .control
 set num_threads=1
 
-* ---- operating point, refresh level ----
-op
-let shift = v(vcm) - v(vbcm)
+* ---- operating point from the settled holds ----
+* The output CM of this operating point must lie within cmopbound of the
+* settled holds, or the loop is judged about a state the circuit never has.
+if $settled_ok = 0
+  echo "hold_loop: the output CM of the whole circuit did not settle"
+  quit
+end
+let shift = $settled_cm - $settled_cmc
 alter vshift dc = $&shift
 op
-let shift = v(vcm) - v(vbcm)
-alter vshift dc = $&shift
-op
-let out_cm_v = (v(outp) + v(outn))/2
-print out_cm_v
+let out_cm_v      = $settled_cm
+let out_cm_ac_v   = (v(outp) + v(outn))/2
+let cm_op_diff_mv = 1e3*(out_cm_ac_v - out_cm_v)
+print out_cm_v out_cm_ac_v cm_op_diff_mv
+if abs(out_cm_ac_v - out_cm_v) > cmopbound
+  echo "hold_loop: the operating point's output CM is off the settled holds"
+  quit
+end
 
 * Compensation zero gmc/(2 pi Cc2) from the operating point's gm of the
 * N-side cascode and the drawn Cc2 of 2 pF, not from a pole-zero run.

@@ -2,6 +2,7 @@ Ocosh hold amplifier, open-loop gain with hold-phase loads
 * ============================================================================
 * ota_ol.sp  open-loop differential gain of the hold amplifier
 * ============================================================================
+.include ../netlist/ocosh.spice
 
 * ---- supplies and hold-phase levels ----
 vsup     vdd    0  {vdd}
@@ -41,28 +42,39 @@ cwon     outn   0   30f
 
 * ---- DC closure of the output CM loop ----
 * CMC is a capacitive node of the CMFB. At DC it is tied through 1 GH to the
-* output CM less (VCM - VBCM), the charge that the refresh holds on each sense
-* capacitor, so the loop is closed at DC and open at every frequency judged
-* (100 Hz and up, where 1 GH is 0.6 Tohm). The outputs are joined at DC by the same means.
+* output CM less the shift that the CMFB holds between them in the settled
+* holds of the whole circuit, so the loop is closed at DC and open at every
+* frequency judged (100 Hz and up, where 1 GH is 0.6 Tohm). The outputs are
+* joined at DC by the same means.
 lop      outp   ocm   1G
 lon      outn   ocm   1G
 vshift   ocm    cmcdc 0.25
 lcmc     cmcdc  cmc   1G
 
+.include settled_cm.inc
+
 .control
 set num_threads=1
 
-* ---- operating point, refresh level ----
-op
-let shift = v(vcm) - v(vbcm)
+* ---- operating point from the settled holds ----
+* The output CM of this operating point must lie within cmopbound of the
+* settled holds, or the gain is judged about a state the circuit never has.
+if $settled_ok = 0
+  echo "ota_ol: the output CM of the whole circuit did not settle"
+  quit
+end
+let shift = $settled_cm - $settled_cmc
 alter vshift dc = $&shift
 op
-let shift = v(vcm) - v(vbcm)
-alter vshift dc = $&shift
-op
-let out_cm_v   = (v(outp) + v(outn))/2
-let idd_ota_ma = -i(vdota)*1000
-print out_cm_v idd_ota_ma
+let out_cm_v      = $settled_cm
+let out_cm_ac_v   = (v(outp) + v(outn))/2
+let cm_op_diff_mv = 1e3*(out_cm_ac_v - out_cm_v)
+let idd_ota_ma    = -i(vdota)*1000
+print out_cm_v out_cm_ac_v cm_op_diff_mv idd_ota_ma
+if abs(out_cm_ac_v - out_cm_v) > cmopbound
+  echo "ota_ol: the operating point's output CM is off the settled holds"
+  quit
+end
 
 * ---- gain and phase ----
 ac dec 20 10 10g
