@@ -100,6 +100,59 @@ def test_worst_spur_with_a_mid_band_fundamental(low, high, worst_bin):
 
 
 # ============================================================================
+# Fundamental amplitude
+# ============================================================================
+def test_track_loss_at_the_rc_corner():
+    # at 2 pi f R C = 1 the RC passes 1/sqrt(2) of the amplitude
+    resistance = 1.0 / (2 * math.pi * 1e7 * 1e-12)
+    loss = spectrum.track_loss(0.6, 1e7, resistance, 1e-12)
+    assert loss == pytest.approx(0.6 * (1 - 1 / math.sqrt(2)), rel=1e-9)
+
+
+def test_allowed_deviation_of_the_input_network():
+    # 1191 ohm and 1 pF at 9.6875 MHz lose 1.570 mV of 0.6 V, plus the 1.2 mV limit
+    assert spectrum.allowed_deviation() == pytest.approx(2.770e-3, abs=2e-6)
+
+
+@pytest.mark.parametrize("amplitude, passes", [
+    (0.6, True),
+    (0.6 - 2.67e-3, True),
+    (0.6 + 2.67e-3, True),
+    (0.6 - 2.87e-3, False),
+    (0.6 + 2.87e-3, False),
+    (0.3, False),
+    (1.2, False),
+    (-0.6, True),
+])
+def test_fundamental_against_full_scale(amplitude, passes):
+    # a negative amplitude is a phase of 180 degrees, which the record cannot tell apart
+    samples = record([(31, amplitude, 0.4), (29, 0.6e-3, 1.1)])
+    if passes:
+        assert spectrum.check_fundamental(samples, 31) == pytest.approx(abs(amplitude), rel=1e-9)
+    else:
+        with pytest.raises(spectrum.SampleError):
+            spectrum.check_fundamental(samples, 31)
+
+
+def test_attenuated_record_fails_on_its_amplitude(tmp_path):
+    # a clean sine at a twentieth of full scale has a spotless spectrum
+    samples = spectrum.read_samples(CASES / "held_twentieth.txt", 64)
+    assert spectrum.sfdr_dbc(samples, 31) > 120
+    result = run_script("--file", str(CASES / "held_twentieth.txt"), cwd=tmp_path)
+    assert result.returncode != 0
+    assert printed(result.stdout, "fundamental_v") == pytest.approx(0.03, rel=1e-6)
+    assert "sfdr_dbc" not in result.stdout
+    assert "fundamental" in result.stderr
+
+
+def test_record_that_does_not_hold_fails(tmp_path):
+    write_wrdata(tmp_path / "held.txt", record([], offset=1e-7))
+    result = run_script(cwd=tmp_path)
+    assert result.returncode != 0
+    assert "sfdr_dbc" not in result.stdout
+
+
+# ============================================================================
 # Tone level for the rejection benches
 # ============================================================================
 def test_tone_at_bin_4_of_16_samples():
@@ -124,6 +177,7 @@ def test_command_line_reads_signoff_dir(tmp_path):
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout, "sfdr_dbc") == pytest.approx(60.0, abs=0.05)
     assert printed(result.stdout, "sfdr_spur_bin") == 2
+    assert printed(result.stdout, "fundamental_v") == pytest.approx(0.6, rel=1e-9)
 
 
 # ============================================================================
