@@ -2,6 +2,7 @@
 # Makefile  main job, tests, sign-off and sizing tables
 # ============================================================================
 CONFIG  := signoff/ocosh.toml
+CONFIGS := signoff/ocosh.toml signoff/ota.toml
 PYTHON  := python3
 MAINOUT := build/main
 JOBS    ?= 8
@@ -24,9 +25,18 @@ test: pytest signoff-run
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff-run:
-	status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
+# Both configurations simulate the drawn ota, so its GDS is built first
+# wherever the layout script is part of the tree.
+signoff-run: $(if $(wildcard layout/ota.py),layout)
+	status=0; for config in $(CONFIGS); do \
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+
+# ---- crossings, run once outside CI ----
+.PHONY: crossings
+crossings:
+	$(PYTHON) tools/crossings.py
 
 # ---- gm/ID, inverter and switch tables ----
 char:
