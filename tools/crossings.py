@@ -125,9 +125,14 @@ def simulate(bench, crossing, conditions):
                "--samples", "0", "--out", str(folder)]
     for name, value in conditions.items():
         command += ["--at", f"{name}={value}"]
+    # an extracted ota has its devices renumbered, so its margins come from the schematic
+    if bench == "headroom":
+        command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures, margins, rows = {}, {}, []
+    figures, margins, rows, netlists = {}, {}, [], ""
     for line in result.stdout.splitlines():
+        if line.startswith("Not a sign-off."):
+            netlists = line.removeprefix("Not a sign-off.").split(";")[0].strip()
         row = ROW.match(line.strip())
         if row:
             rows.append((row.group(1), row.group(2), row.group(3).strip()))
@@ -143,7 +148,7 @@ def simulate(bench, crossing, conditions):
                 figures[figure.group(1)] = float(figure.group(2))
     return {"bench": bench, "crossing": crossing[0], "command": " ".join(command),
             "status": result.returncode, "figures": figures, "margins": margins,
-            "rows": rows, "folder": folder, "logs": logs, "output": result.stdout + result.stderr}
+            "rows": rows, "netlists": netlists, "folder": folder, "logs": logs, "output": result.stdout + result.stderr}
 
 
 def read_sweep(folder):
@@ -195,10 +200,10 @@ def write_doc(results, device_names, sweep):
         "1. Crossings",
         "------------",
         "",
-        "Each block's shortest bench was run once on the schematic, outside CI, at",
-        "the crossings below. The passives-against-transistors corners ss_lowrc and",
-        "ff_highrc are defined in ``crossings/crossings.toml`` only, so the locked",
-        "corners are untouched. The crossings are listed below.",
+        "Each block's shortest bench was run once, outside CI, at the crossings",
+        "below. The passives-against-transistors corners ss_lowrc and ff_highrc are",
+        "defined in ``crossings/crossings.toml`` only, so the locked corners are",
+        "untouched. The crossings are listed below.",
         "",
     ]
     text += list_table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Passives", "Run as"],
@@ -206,6 +211,11 @@ def write_doc(results, device_names, sweep):
                          f"``--corner {corner}" + "".join(f" --at {k}={v}" for k, v in at.items()) + "``"]
                         for name, process, vdd, temp, passives, corner, at in CROSSINGS],
                        [20, 8, 8, 12, 10, 42])
+
+    notes = sorted({result["netlists"] for result in results if result["netlists"]})
+    text += ["The netlists that signoff reported for the runs are listed below.", ""]
+    text += [f"- {note}" for note in notes] or ["- none reported"]
+    text += [""]
 
     text += ["2. Figures", "----------", "",
              "The figures printed by each bench at each crossing are given below. A",
@@ -237,8 +247,8 @@ def write_doc(results, device_names, sweep):
 
     text += ["4. Drain-source margin", "----------------------", "",
              "VDS - Vdsat (V) of every ota and bias device at the hold-phase operating",
-             "point of the headroom bench is given below. Switches and devices that",
-             "are off in hold read negative by design.", ""]
+             "point of the headroom bench is given below, from the schematic. Switches",
+             "and devices that are off in hold read negative by design.", ""]
     rows = []
     for device in device_names:
         rows.append([f"``{device}``"] +

@@ -1,0 +1,63 @@
+# ============================================================================
+# test_crossings.py  device lister and log reading of crossings.py
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import crossings  # noqa: E402
+
+
+# ============================================================================
+# Device list
+# ============================================================================
+def test_devices_of_a_two_level_netlist():
+    subcircuits = crossings.read_subcircuits(CASES / "netlist")
+    found = crossings.devices(subcircuits, "xamp", "pair")
+    assert found == [
+        ("xamp.xleft.xma", "nfet_01v8_lvt"),
+        ("xamp.xright.xma", "nfet_01v8_lvt"),
+        ("xamp.xmload", "pfet_01v8"),
+    ]
+
+
+def test_missing_subcircuit_fails():
+    subcircuits = crossings.read_subcircuits(CASES / "netlist")
+    with pytest.raises(crossings.CrossingError):
+        crossings.devices(subcircuits, "xamp", "nopair")
+
+
+def test_project_ota_and_bias_have_devices():
+    subcircuits = crossings.read_subcircuits(ROOT / "netlist")
+    assert len(crossings.devices(subcircuits, "xota", "ota")) > 20
+    assert len(crossings.devices(subcircuits, "xbias", "bias")) > 5
+
+
+# ============================================================================
+# Log lines
+# ============================================================================
+@pytest.mark.parametrize("line, name, value", [
+    ("dc_gain_db          =  8.277605e+01", "dc_gain_db", 82.77605),
+    ("out_cm_v = 8.9526e-01", "out_cm_v", 0.89526),
+    ("tran1.cm_op_diff_mv = -1.396e-01", "cm_op_diff_mv", -0.1396),
+])
+def test_figure_lines(line, name, value):
+    match = crossings.FIGURE.match(line)
+    assert match.group(1) == name
+    assert float(match.group(2)) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("line", ["stress set by @m.x dg", "dc_gain_db = nan", "Total = ", ""])
+def test_other_lines_are_no_figures(line):
+    assert crossings.FIGURE.match(line) is None
+
+
+def test_headroom_line_keeps_its_sign():
+    match = crossings.HEADROOM.match("headroom xota.xcore.xm14 -0.0365027")
+    assert match.group(1) == "xota.xcore.xm14"
+    assert float(match.group(2)) == pytest.approx(-0.0365027)
