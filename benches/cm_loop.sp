@@ -4,6 +4,12 @@ Ocosh common-mode loops, loop gain and phase margin of each
 * ============================================================================
 .include ../netlist/ocosh.spice
 
+* Copy 2 cuts the first-stage CM loop inside the amplifier, so it is built
+* from the schematic's ota_core and ota_cm1. signoff drops the ota itself
+* from this include and keeps those two, also when the ota is extracted, so
+* the first-stage loop is judged on the schematic core.
+.include ../netlist/ota.spice
+
 * ============================================================================
 * cm_hold  hold configuration with both CM loops brought out
 * ============================================================================
