@@ -25,11 +25,11 @@
 
 * ---- judged level ----
 * The held output must sit within the hold-error limit of the sampled level
-* plus the offset of the tone-free run. That offset is bounded by the output
-* offsets of the step_offset mismatch samples (-3.5 to +3.8 mV over eight
-* samples at tt), rounded up to 4 mV, so that a circuit which never holds
-* cannot pass on its own level.
-.param holdlimit = 1.2m  offsetbound = 4m
+* plus the offset of the tone-free run. That offset is bounded by a fixed
+* 5 mV, above the output offsets of the step_offset mismatch runs (-3.5 to
+* +3.8 mV over eight samples at tt, -3.5 to +4.0 mV at ss_cold), so that a
+* circuit which never holds cannot pass on its own level.
+.param holdlimit = 1.2m  offsetbound = 5m
 .csparam holdlimit   = {holdlimit}
 .csparam offsetbound = {offsetbound}
 
