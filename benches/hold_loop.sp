@@ -3,6 +3,7 @@ Ocosh hold loop, differential loop gain and phase margin
 * hold_loop.sp  loop gain of the hold configuration
 * ============================================================================
 .include ../netlist/ocosh.spice
+.include settled_cm.inc
 
 * ---- supplies and hold-phase levels ----
 vsup     vdd    0  {vdd}
@@ -62,8 +63,6 @@ lop      outp   ocm   1G
 lon      outn   ocm   1G
 vshift   ocm    cmcdc 0.25
 lcmc     cmcdc  cmc   1G
-
-.include settled_cm.inc
 
 .control
 set num_threads=1
