@@ -119,25 +119,42 @@ def write_device_list(path):
 # ============================================================================
 # Runs
 # ============================================================================
-def simulate(bench, crossing, conditions):
-    folder = OUT / bench / crossing[0]
+def command_line(bench, crossing, conditions):
     command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", crossing[5],
-               "--samples", "0", "--out", str(folder)]
+               "--samples", "0", "--out", str(OUT / bench / crossing[0])]
     for name, value in conditions.items():
         command += ["--at", f"{name}={value}"]
     # an extracted ota has its devices renumbered, so its margins come from the schematic
     if bench == "headroom":
         command.append("--schematic")
+    return command
+
+
+def simulate(bench, crossing, conditions):
+    command = command_line(bench, crossing, conditions)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = OUT / bench / crossing[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "signoff.out").write_text(result.stdout + result.stderr)
+    (folder / "signoff.status").write_text(f"{result.returncode}\n")
+    return read_run(bench, crossing, conditions)
+
+
+def read_run(bench, crossing, conditions):
+    folder = OUT / bench / crossing[0]
+    output = folder / "signoff.out"
+    status = folder / "signoff.status"
+    if not output.is_file() or not status.is_file():
+        raise CrossingError(f"{folder}: no run to read")
     figures, margins, rows, netlists = {}, {}, [], ""
-    for line in result.stdout.splitlines():
+    for line in output.read_text().splitlines():
         if line.startswith("Not a sign-off."):
-            netlists = line.removeprefix("Not a sign-off.").split(";")[0].strip()
+            kind, _, blocks = line.removeprefix("Not a sign-off.").split(";")[0].strip().partition(" of ")
+            netlists = f"{kind} of {', '.join(sorted(blocks.split(', ')))}"
         row = ROW.match(line.strip())
         if row:
             rows.append((row.group(1), row.group(2), row.group(3).strip()))
-    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
-    for log in logs:
+    for log in sorted(folder.glob(f"spec/{bench}/*/run.log")):
         for line in log.read_text(errors="replace").splitlines():
             margin = HEADROOM.match(line.strip())
             if margin:
@@ -146,9 +163,10 @@ def simulate(bench, crossing, conditions):
             figure = FIGURE.match(line)
             if figure:
                 figures[figure.group(1)] = float(figure.group(2))
-    return {"bench": bench, "crossing": crossing[0], "command": " ".join(command),
-            "status": result.returncode, "figures": figures, "margins": margins,
-            "rows": rows, "netlists": netlists, "folder": folder, "logs": logs, "output": result.stdout + result.stderr}
+    return {"bench": bench, "crossing": crossing[0],
+            "command": " ".join(command_line(bench, crossing, conditions)),
+            "status": int(status.read_text()), "figures": figures, "margins": margins,
+            "rows": rows, "netlists": netlists, "folder": folder}
 
 
 def read_sweep(folder):
@@ -281,6 +299,8 @@ def write_doc(results, device_names, sweep):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the crossings and write doc/crossings.rst")
     parser.add_argument("--jobs", type=int, default=PARALLEL, help="simulations at a time")
+    parser.add_argument("--tables", action="store_true",
+                        help="write the tables from the runs already in build/crossings")
     options = parser.parse_args(argv)
 
     try:
@@ -296,8 +316,15 @@ def main(argv=None):
     ron_crossing = next(crossing for crossing in CROSSINGS if crossing[0] == RON_CROSSING)
     jobs.append(("ron", ron_crossing, dict(ron_crossing[6])))
 
-    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+    try:
+        if options.tables:
+            results = [read_run(*job) for job in jobs]
+        else:
+            with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+                results = list(pool.map(lambda job: simulate(*job), jobs))
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
 
     sweep = read_sweep(OUT / "ron" / RON_CROSSING)
     write_doc(results, device_names, sweep)
