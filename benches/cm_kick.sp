@@ -60,7 +60,7 @@ ckickn kick outn  {ckick}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(vcm) v(outp) v(outn)
-tran 20p $&tstop 0 20p
+tran 100p $&tstop 0 100p
 let half  = mean(v(vdd))/2
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let cmabs = abs(outcm)

@@ -62,7 +62,7 @@ vdiffn inns vcms pwl(0 {fs/4}
 set num_threads=1
 set judged = ( 6 7 8 9 )
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 20p $&tstop 0 20p
+tran 100p $&tstop 0 100p
 .endc
 
 .include hold_step.inc

@@ -30,7 +30,7 @@ CROSSINGS = [
 # bench, blocks it stands for, extra conditions, figures for the table
 BENCHES = [
     ("ota_ol",    "ota",            {}, ["dc_gain_db", "out_cm_v", "cm_op_diff_mv", "idd_ota_ma"]),
-    ("hold_loop", "ota",            {}, ["pm_deg", "ugf_loop_hz", "fz_over_ugf"]),
+    ("hold_loop", "ota",            {}, ["pm_deg", "ugf_loop_hz", "f180_over_ugf", "noise_estimate_uv"]),
     ("cm_loop",   "cmfb",           {}, ["pm_out_deg", "pm_fs_deg"]),
     ("powerup",   "bias",           {"tramp": "1e-6"}, ["hold_err_pct", "out_cm_err_mv"]),
     ("step",      "bootsw, clkgen", {}, ["hold_err_pct", "err_14ns_pct", "stress_v",
