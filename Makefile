@@ -7,14 +7,14 @@ PYTHON  := python3
 MAINOUT := build/main
 JOBS    ?= 8
 
-.PHONY: deps main test pytest signoff-run char layout
+.PHONY: deps main test pytest signoff-run char layout crossings
 
 # ---- Python packages ----
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---- whole circuit at typical ----
-main: deps
+main: layout
 	signoff sim $(CONFIG) step --corner tt --out $(MAINOUT)/step -j 2
 	signoff sim $(CONFIG) sfdr --corner tt --out $(MAINOUT)/sfdr -j 2
 
@@ -25,16 +25,14 @@ test: pytest signoff-run
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations simulate the drawn ota, so its GDS is built first
-# wherever the layout script is part of the tree.
-signoff-run: $(if $(wildcard layout/ota.py),layout)
+# Both configurations simulate the drawn ota, so its GDS is built first.
+signoff-run: layout
 	status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
 
 # ---- crossings, run once outside CI ----
-.PHONY: crossings
 crossings:
 	$(PYTHON) tools/crossings.py
 
