@@ -44,10 +44,16 @@ The blocks and their files are listed below.
      - ``netlist/ocosh.spice``
      - Top level: Cs, top-plate switches, flip gates, output reset, VCM
        decoupling, wire loads and the block instances
+   * - ota layout
+     - ``layout/ota.py``
+     - gdstk script that draws the ota (ota_core and ota_cm1 in one flat
+       cell) into ``build/gds/ota.gds``
 
 Every circuit is hand-written SPICE, sized from the gm/ID, inverter and
 switch tables in ``char/tables`` (Sizing tables, sections 1 to 3), with the
-reason for each size beside the device.
+reason for each size beside the device. The ota is drawn, and every bench
+of the whole circuit simulates its capacitance-only extraction. The other
+blocks are simulated from the schematic with estimated wire loads.
 
 2. Hold amplifier
 -----------------
@@ -55,31 +61,39 @@ reason for each size beside the device.
 2.1 First stage
 ~~~~~~~~~~~~~~~
 
-The input pair is ``nfet_01v8_lvt`` at L = 0.25 um, 64 um wide, at gm/ID 18
-and 0.2 mA a side (3.6 mS). The lvt devices keep the tail node above 0.2 V
-with the input at 0.9 V at ss_cold. The 0.4 mA tail is cascoded, which cuts
-its output conductance 15 times. The PMOS folding sources run at gm/ID 6 with
-L = 0.8 um for noise, and the PMOS cascodes are lvt for headroom. The NMOS
-cascodes are ``nfet_01v8_lvt`` at L = 0.15 um and 150 um wide, at gm/ID 20,
-for 10 mS each. The sinks below them run at gm/ID 5 with L = 2 um. A quarter
-of the sink current is the first-stage CM loop's share.
+The input pair is ``nfet_01v8_lvt`` at L = 0.15 um, 128 um wide, at gm/ID 20
+and 0.42 mA a side (8.3 mS). The pair is kept narrow so that its gate
+capacitance leaves the feedback factor at 0.81 to 0.85. The lvt devices keep
+the tail node above 0.2 V with the input at 0.9 V at ss_cold. The 0.83 mA
+tail is cascoded, which cuts its output conductance 15 times. The PMOS
+folding sources carry 1.3 mA each at gm/ID 6 with L = 0.8 um for noise, and
+the PMOS cascodes are lvt for headroom. The NMOS cascodes are
+``nfet_01v8_lvt`` at L = 0.15 um and 375 um wide, at gm/ID 21, for about
+18 mS each. The sinks below them run at gm/ID 5 with L = 2 um. A sixth of the
+sink current is the first-stage CM loop's share, on devices at L = 1 um so
+that their gate capacitance keeps the CMFS pole clear of the loop's
+crossover.
 
 The first-stage CM loop senses XP and XN on the gates of a ``pfet_01v8_lvt``
-pair against a replica level VREFX, and steers its tail into a diode that
-drives the CM share of the sinks through a mirror of ratio 1.9. A PMOS sense
-pair fits between 0.45 and 0.8 V at ss_cold, where an NMOS pair has no room
-for its tail.
+pair against a replica level VREFX and steers its tail into a diode that
+drives the CM share of the sinks. The sense half drains straight to VSS, so
+the loop can steer over its whole range. A PMOS sense pair fits at the
+first-stage output level at ss_cold, where an NMOS pair has no room for its
+tail. The sense pair is twice as wide as the reference half, so XP and XN
+settle 43 to 175 mV above VREFX (Ocosh design review, RV-3).
 
 2.2 Second stage and output common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each side is an ``nfet_01v8_lvt`` common-source device at L = 0.35 um with
-0.7 mA. Both sides share a tail sink of 1.4 mA, so the second stage has no
-common-mode gain from the first-stage outputs (section 6.3). The PMOS loads
-are driven by CMC from the switched-capacitor CMFB, so a rise of the output
-CM lowers the load current and the loop is negative through one stage. VBCM,
-the CMC level at balance, comes from a replica of the second-stage tail and
-load.
+0.57 mA. Both sides share a tail sink of 1.14 mA, so the second stage has no
+common-mode gain from the first-stage outputs (section 9.3). Its source
+node S2 sits near 0.26 V at tt and 0.205 V at ss_cold, where the tail keeps
+127 mV past Vdsat.
+The PMOS loads are driven by CMC from the switched-capacitor CMFB, so a rise
+of the output CM lowers the load current and the loop is negative through
+one stage. VBCM, the CMC level at balance, comes from a replica of the
+second-stage tail and load.
 
 The CMFB senses OUTP and OUTN on 0.3 pF capacitors to CMC. Two 0.45 pF
 refresh capacitors are charged to VCM - VBCM in P1 and placed across the sense
@@ -87,34 +101,41 @@ capacitors in P2, which leaves 40 % of a CM error after each cycle. While PARK
 is high the sense capacitors are held at VCM - VBCM and CMC at VBCM. Its
 switches are lvt transmission gates with their bodies on the driven side.
 
+The ota takes 4.1 mA at tt. Its bias branches run at 34 uA each, because at
+20 uA the internal levels took about 250 ns to settle after PD fell.
+
 2.3 Hybrid compensation
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Cc2 is 2 pF a side (two 1 pF MIM capacitors) from each output to the source of
-the NMOS cascode of the branch that drives it (SP to OUTP, SN to OUTN). The
+Cc2 is 6 pF a side (six 1 pF MIM capacitors) from each output to the source
+of the NMOS cascode of the branch that drives it (SP to OUTP, SN to OUTN). The
 cascode source is a low-impedance node, so Cc2 feeds the output current back
 without the right-half-plane zero of plain Miller compensation. Cc1, 0.25 pF
 from each first-stage output to its own output, splits the complex pole pair
-that the cascode node leaves.
+that the cascode node leaves. The hold noise, not stability, sets Cc2
+(section 5).
 
 The Cc2 path has a left-half-plane zero at gmc / (2 pi Cc2), where gmc is the
 NMOS cascode's transconductance. The zero stays in the closed loop, and a
-zero close to the loop crossover leaves a slow pole carrying much of the step.
-The cascode's 10 mS puts the zero at 0.74 GHz at tt, 3.2 to 4.0 times the
-loop crossover over the corners.
+zero close to the loop crossover leaves a slow pole carrying much of the
+step. From the schematic's operating points the zero is 2.6 to 3.2 times the
+loop crossover over the corners (Ocosh design review, RV-5). The hold_loop
+bench prints the frequency of -180 degrees over the crossover instead of the
+zero, because the extracted ota has no device to probe, and the step bench
+prints the error at 10 and 14 ns, where a slow tail would show.
 
 2.4 Resets in track
 ~~~~~~~~~~~~~~~~~~~
 
-The output reset (lvt NMOS and PMOS, about 0.8 kohm at ss_cold) joins OUTP and
-OUTN while P1E is high. Joining the outputs alone does not reset a two-stage
-amplifier, because the first-stage outputs float and the charge on Cc1 and
-Cc2 holds the difference. An lvt NMOS inside the ota, 24 um wide with its
-body on XN, therefore also joins XP and XN while P1E is high. The second
-stage turns this switch's resistance into a Miller capacitance on the
-outputs, so it is made wide enough that the outputs are within 0.2 mV of each
-other when P1E falls. Each hold then starts from a zero differential output,
-and the amplifier slews only the 0.3 V a side of a full-scale step.
+The output reset (lvt NMOS and PMOS) joins OUTP and OUTN while P1E is high.
+Joining the outputs alone does not reset a two-stage amplifier, because the
+first-stage outputs float and the charge on Cc1 and Cc2 holds the
+difference. An lvt NMOS inside the ota, 96 um wide with its body on XN,
+therefore also joins XP and XN while P1E is high. The second stage turns this
+switch's resistance into a Miller capacitance of about gm2 R Cc2 on the
+outputs, so its width follows Cc2. P1E's driver in clkgen was made twice as
+strong for the wider switch, because a slow P1E edge moved the top plates
+before the top-plate switches opened.
 
 3. Sampling network
 -------------------
@@ -127,137 +148,360 @@ capacitor's top plate sits in a well of its own: the NMOS devices in isolated
 p-wells tied to their sources or to the bottom plate, the PMOS devices with
 their n-wells on the top plate. The gate is discharged through a cascode
 whose gate is at VDD, and a clamp holds the bottom plate at VSS until the gate
-is up.
+is up. The largest voltage across a bootsw device is XMGATE's drain to gate,
+VDD plus the 51 to 55 mV that P1's rising edge couples onto its gate drive
+while the gate is still at VSS, so it is largest at 1.89 V and -40 C.
 
 The other switches pass mid-rail levels and are lvt devices with their bodies
-tied to a terminal, sized at ss_cold for the resistances below.
+tied to a terminal. Each well's rail-side device runs on a phase that does
+not overlap the phase of its ties (P2 or P2B where the ties run on P1E or
+P1EB, P1 or P1B where they run on P2 or P2B), so no plate or output is joined
+to a rail at an edge. The top plate's tie to its well in hold, XMWT2, is a
+standard-threshold device at L = 0.5 um, because it sits off with 0.9 V
+across it for the whole hold, where an lvt device leaked 0.55 nA from the
+floating plate at ff and 125 C. The top plate now leaks 74 pA, a 1.8 uV droop
+over a hold.
+
+The resistances below are the sizing targets and the worst values of the
+crossing sweep at ss_cold and 1.71 V over each switch's own signal range, from
+the schematic. They come from the crossing run of the first cut, whose
+switch devices are the same as in this revision.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 20 20
+   :widths: 18 38 14 15 15
 
    * - Switch
      - Devices
-     - Ron at ss_cold
-     - Required
+     - Target
+     - Worst
+     - At
    * - Input
      - bootstrapped ``nfet_01v8``, W = 20 um
-     - 41 ohm
      - 60 ohm
+     - 41 ohm
+     - sizing table
    * - Flip
      - lvt NMOS 24 um, lvt PMOS 48 um, bodies on OUT in hold
-     - 180 ohm
      - 200 ohm
+     - 187 ohm
+     - crossing
    * - Top plate
      - lvt NMOS 4 um, body on its terminals in track
-     - 1.1 kohm
      - 2 kohm
+     - 2,130 ohm
+     - crossing
    * - Output reset
      - lvt NMOS 5 um, lvt PMOS 5 um
-     - 0.8 kohm
      - 1 kohm
+     - 1,560 ohm
+     - crossing
 
-The resistances are the sizing targets, read from the switch tables. The
-crossing run that sweeps each switch over its signal range in the whole
-circuit has not been run yet.
+The top-plate switch and the output reset exceed their targets at the ends
+of their ranges. Their rows, top_plate_settling and reset_residue, hold at
+every corner.
 
 The phases come from clkgen, built from static CMOS gates. P1E falls first
 and opens the top-plate switches and both resets, which fixes the sampled
-charge. P1 follows 0.22 to 0.34 ns later and opens the input switches. P2
-rises after a non-overlap of at least 0.55 ns at ff_cold. PD parks clkgen with
-P1 low, P1E high, P2 low and PARK high.
+charge. P1 follows and opens the input switches. P2 rises after the
+non-overlap. PD parks clkgen with P1 low, P1E high, P2 low and PARK high.
 
 4. Bias
 -------
 
-The bias generator is a constant-gm reference with a 4.8 kohm ``res_high_po``
-resistor and L = 2 um mirrors. A weak PMOS start-up pulls the mirror gate down
-until the NMOS diode conducts. PD high turns every branch off. IBIAS was
-25 uA at tt and 15.6 uA at ss_cold in operating-point runs of the ota_ol
-bench outside the sign-off, inside the 20 uA +-30 % target. The ota takes
-IBIAS on an NMOS diode and makes its own bias levels, each replica at the
-finger width of the device it copies. The bias starts about 15 ns after PD
-falls, and the ota's own levels settle about 100 ns later.
+The bias generator sums two shares on IBIAS. A constant-gm reference with a
+4.8 kohm ``res_high_po`` resistor and L = 2 um mirrors gives a sixth of its
+current, and a threshold reference (the Vgs of an NMOS across a second
+``res_high_po`` resistor, through an lvt follower) gives the rest. The
+constant-gm current alone ranged from 16 uA at ss_cold to 50 uA at ff_hot,
+because it goes as 1/(mu R^2), and every level shift in the ota grew with it
+(Ocosh design review, R3-1). The threshold share falls with temperature and
+partly tracks R, so IBIAS is 20.1, 18.0, 17.2, 23.7 and 24.4 uA at tt,
+ss_cold, ss_hot, ff_cold and ff_hot (schematic operating points), inside the
+20 uA +-30 % target. With low passives at ss it reaches 26 uA, and with
+high passives at ff it falls to 15.7 uA.
 
-5. Performance
---------------
+Each reference has its own start-up. The constant-gm core is kicked by a
+weak PMOS that pulls the mirror gate down until the NMOS diode conducts. The
+threshold reference is lifted out of its zero state by a kicker on its
+Vgs node, which a weak detector clears once that node is up. Both start
+within about 40 ns of PD falling at every corner, with VDD ramps from 10 ns to
+1 ms, and no second stable state was found. PD high turns every branch off.
 
-The figures below come from the sign-off run of ``signoff/ocosh.toml`` in CI
-for this revision, at every corner of the specification, on the schematic
-with estimated wire loads. Nothing is extracted yet. The README carries the
-full table of rows.
+5. Hold noise
+-------------
+
+The hold noise is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The hold_loop bench
+runs .noise on the hold configuration (flipped Cs, switches in their hold
+states, CMFB, bias and the ota) and forms
+
+    noise_estimate = sqrt(N^2 + 2 k T / (beta Cs))
+
+where N is the differential output noise integrated from 1 MHz to 10 GHz, T
+the bench temperature, Cs the sampling capacitor as the run has it and beta
+the loop gain over the ota's own gain at 10 MHz. The second term is the kT/C
+noise sampled onto Cs when P1E falls.
+
+The lower limit of 1 MHz follows from the reset of the top plates in every
+track. Noise that integrates on a floating plate, such as the shot noise of
+the off well ties, grows over one hold only, and for its 1/f^2 spectrum the
+integral from 1/(4 pi^2 T), with T = 24.5 ns, equals that growth. The part
+below 1 MHz is printed as noise_below_1mhz_uv (10 to 22 uV). About 13 uV of it
+is amplifier flicker and thermal noise that the reset does not remove, which
+the estimate leaves out and which adds 0.4 uV in power to the worst total.
+The plain integral from 1 kHz is printed as noise_hold_uv.
+
+The largest contributors at ff, 125 C are listed below, before and after the
+repair, from per-device .noise runs of the hold configuration on the
+schematic (before at 1.71 V from 1 kHz, after at 1.89 V from 1 MHz).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 50 25 25
+
+   * - Device
+     - Before (uV)
+     - After (uV)
+   * - Total of the .noise run
+     - 298
+     - 187
+   * - XMWT2, top-plate well tie (each side)
+     - 101
+     - 0.4
+   * - XM1, XM2, input pair
+     - 84, 84
+     - 52, 51
+   * - XM8, XM9, NMOS cascodes
+     - 82, 81
+     - 65, 63
+   * - XM15, XM16, second stage
+     - 71, 71
+     - 49, 49
+   * - XM4, XM5, folding sources
+     - 66, 65
+     - 42, 40
+   * - XM10 to XM13, sinks (each)
+     - 50
+     - 37
+   * - XM22, XM23, CM sinks
+     - 42
+     - 41, 40
+
+The NMOS cascodes now dominate. Their share grows with Cc2 over the load,
+because the Cc2 path injects their noise at the output, so a larger Cc2
+gains little more.
+
+The noise_estimate row holds the estimate at 125 C and at both supply ends
+at every corner. With the extracted ota it is 202.8 uV at ss_hot and
+219.1 uV at ff_hot (CI run, at the corners' own supplies). On the schematic
+it is 206.8 to 224.2 uV over every process and both supply ends, worst at
+ff and 1.89 V. The specification's noise row is judged on the model, which
+is not built yet.
+
+6. Offset over mismatch
+-----------------------
+
+The output offset comes from the step_offset bench, which settles two
+300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled
+errors. The hold error less that offset is the row hold_error_nooffset. The
+figures below come from the eight fixed-seed mismatch samples of each
+corner, in single runs of the step_offset bench (signoff sim) of this
+revision, with the ota extracted at ss_cold and ff_hot and on the schematic
+at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Offset mean (mV)
+     - Standard deviation (mV)
+     - Range (mV)
+     - hold_error_nooffset worst (% FS)
+   * - tt
+     - -0.53
+     - 2.00
+     - -4.29 to +0.96
+     - 0.0089
+   * - ss_cold
+     - -0.18
+     - 2.35
+     - -4.28 to +2.64
+     - 0.0099
+   * - ff_hot
+     - -0.17
+     - 2.35
+     - -4.13 to +2.68
+     - 0.0156
+
+The offset is not trimmed. It is about 2 to 2.4 mV rms (0.2 % FS) and is not
+part of the hold_error row, which runs without mismatch. The same seeds give
+nearly the same offsets at every corner, because the mismatch comes from the
+same devices.
+
+7. Layout
+---------
+
+The ota (ota_core and ota_cm1) is drawn as one flat cell by
+``layout/ota.py``, a short gdstk script whose device, resistor and capacitor
+tables match ``netlist/ota.spice``. The devices are drawn by the script's
+own functions for a multi-finger MOS, a poly resistor, a MIM capacitor and
+tap rings, and the wires are its own segments (metal 1 inside the devices,
+metal 2 tracks along the rows, metal 3 spines across them). The picture
+below is ``doc/ota_layout.png``, made by ``layout/snapshot.py`` from the
+GDS of this revision.
+
+.. image:: ota_layout.png
+   :width: 60 %
+
+The floorplan is eleven rows, each centred on the cell's vertical axis, with
+the P side (XP, FA, SP, OUTP) on the left and the N side mirrored on the
+right. From the bottom the rows hold the bias NMOS and the resistors, the
+second-stage tail in two halves around the first-stage tail, the tail
+cascode between the CM sinks, the sinks with the input pair between them,
+the NMOS cascodes, the second stage with the first-stage reset between its
+halves, the PMOS loads, the PMOS cascodes, the folding sources, the bias
+PMOS and, at the top, the first-stage CM sense quad. The nets of each
+differential pair take mirrored spines and share one track level in every
+row where they do not cross.
+
+The matching is as follows.
+
+- The input pair is interdigitated ABBA, two fingers a letter, in one
+  diffusion, so it is common-centroid. Two dummy fingers sit at each end.
+  Its body is TAIL, so it sits in an isolated p-well in a deep n-well with
+  its tap on TAIL.
+- The first-stage reset XM14 sits in its own isolated p-well with its body
+  on XN, centred between the second-stage halves. Its p-well junction loads
+  XN with about 17 fF more than XP.
+- The CM sense quad (ota_cm1 XM2 to XM5) shares an n-well on its tail,
+  interdigitated ABCDBAABDCBA, common-centroid for every device, with
+  dummies.
+- The NMOS cascodes, sinks, folding sources, PMOS cascodes and loads are
+  mirrored about the axis.
+- Each side's six Cc2 and its Cc1 are stacked on one metal-3 bottom plate
+  on the output, in columns mirrored beside the core, with the metal-4 top
+  plates strapped to the SP, SN, XP and XN spines.
+- Every row has its own tap ring, p-tap on VSS or n-tap on VDD.
+
+A run of ``signoff run signoff/ota.toml`` on this layout gives the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Result
+   * - KLayout DRC and Magic DRC
+     - no errors
+   * - LVS (Magic extraction, netgen)
+     - match
+   * - Area (ota.area_um2)
+     - 35,601 (175 by 203 um) um2
+   * - Wiring capacitance (ota.wiring_fF)
+     - 3,770 fF
+   * - ota_dc_gain, five corners
+     - 75.6 (ff_hot) to 83.3 dB (ss_cold), 20 uA bench bias
+
+Magic's extraction gives one transistor per drawn finger, so the extracted
+ota has far more devices than the schematic's instances, and each
+whole-circuit transient takes about 8 times the CPU time of the
+schematic.
+
+8. Performance
+--------------
+
+The figures below come from the CI run of this revision on a clean clone, at
+every corner of the specification, with the ota extracted from its layout
+and the other blocks on the schematic with estimated wire loads. The README
+carries the full table of rows, with the runs of the rows that this table
+leaves out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
    * - DC gain (dB), ota_ol
-     - 82.8
-     - 78.3
-     - 82.1
-     - 83.7
+     - 80.7
+     - 78.2
+     - 83.6
+     - 80.7
+     - 75.5
    * - Hold loop phase margin (deg), hold_loop
-     - 81.3
+     - 84.6
+     - 87.0
+     - 86.7
      - 82.7
-     - 85.9
-     - 80.5
+     - 81.6
    * - Hold loop crossover (MHz), hold_loop
-     - 213
-     - 161
-     - 137
-     - 267
-   * - Compensation zero over crossover, hold_loop
-     - 3.46
-     - 3.58
-     - 4.03
-     - 3.20
-   * - Worse CM loop phase margin (deg), cm_loop
-     - 57.1
-     - 57.2
-     - 59.4
-     - 58.2
+     - 158
+     - 99
+     - 154
+     - 238
+     - 163
    * - Amplifier supply current (mA), ota_ol
-     - 3.02
-     - 3.03
-     - 1.74
-     - 2.97
+     - 4.10
+     - 3.49
+     - 3.53
+     - 4.85
+     - 5.10
    * - Hold error, 18 to 24.5 ns (%FS), step
-     - 0.0058
-     - 0.0088
-     - 0.0056
-     - 0.0050
+     - 0.0081
+     - 0.0208
+     - 0.0074
+     - 0.0095
+     - 0.0146
    * - Error at 10 ns (%FS), step
-     - 0.0032
-     - 0.031
-     - 1.19
-     - 0.0042
+     - 0.0834
+     - 1.55
+     - 0.414
+     - 0.0104
+     - 0.0227
+   * - Error at 14 ns (%FS), step
+     - 0.00929
+     - 0.153
+     - 0.0189
+     - 0.00758
+     - 0.0122
    * - Switch stress (V), step
-     - 1.856
-     - 1.764
-     - 1.779
-     - 1.944
+     - 1.8524
+     - 1.7618
+     - 1.7668
+     - 1.9405
+     - 1.9325
+   * - Output CM in settled holds (V), hold_loop
+     - 0.894
+     - 0.894
+     - 0.892
+     - 0.896
+     - 0.898
+   * - Noise estimate at the corner (uV), hold_loop
+     - 177
+     - 203
+     - 147
+     - 159
+     - 219
 
-The hold error at ss_cold is 1.19 % FS at 10 ns and 0.039 % FS at 14 ns. The
-slow settling there comes from the smaller crossover (137 MHz) and the lower
-bias current, which lengthens the slew, and it is inside the 18 ns window
-with margin. The switch stress at ff_cold is set by the delayed discharge
-device of bootsw (XMDLY, drain to gate) and leaves 6 mV to the 1.95 V rating.
-At tt the whole circuit takes 5.65 mW, and the SFDR of a 64-sample record
-near Nyquist is 100.2 dBc.
+At tt the whole circuit takes 7.65 mW, and the SFDR of a 64-sample record
+near Nyquist is 93.3 dBc (sign-off run on the schematic, before the layout
+went in).
 
-6. Changes from the 0.15 um, 1.35 V design
+9. Changes from the 0.15 um, 1.35 V design
 ------------------------------------------
 
 The amplifier is carried over from a 0.15 um design at 1.35 V, which reached
 75 dB, 350 MHz and 55 degrees into 3.5 pF at 4 mW. The changes for SKY130
 and their reasons are given below.
 
-6.1 Supply, devices and bandwidth
+9.1 Supply, devices and bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The supply is 1.8 V, and the cascodes are kept, because SKY130's intrinsic
@@ -265,19 +509,19 @@ gain at short L is lower. Current sources run at L = 0.5 to 2 um. The
 crossover target is 200 MHz instead of 350 MHz, because settling to 10 bits in
 18 ns needs less bandwidth than the source design's pipeline did.
 
-6.2 Compensation
+9.2 Compensation
 ~~~~~~~~~~~~~~~~
 
-Cc2 is 2 pF instead of 250 fF. With a 1 pF load the hold noise at 125 C, not
-stability, sets its size, and the input pair's gm was scaled to keep the loop
-crossover. Cc2 sits on the NMOS cascode source (the N side) and not on the
+Cc2 is 6 pF instead of 250 fF. With a 1 pF load the hold noise at 125 C, not
+stability, sets its size, and the first stage was scaled with it to keep the
+loop crossover. Cc2 sits on the NMOS cascode source (the N side) and not on the
 PMOS folding node, because the folding node also carries the input pair's
 drains and PMOS devices two to three times as wide, which would put a
 low-frequency pole and a slow zero into the Cc2 path. The N-side cascode is
-wide and at gm/ID 20, so that the compensation zero stays at three times the
-loop crossover or more.
+wide and at gm/ID 21, so that the compensation zero stays near three times
+the loop crossover.
 
-6.3 Common mode
+9.3 Common mode
 ~~~~~~~~~~~~~~~
 
 The output CMFB drives the second-stage loads, and the first stage has a
@@ -287,7 +531,7 @@ second stage also has a tail of its own: in hold the output common mode
 returns through the flipped Cs to the input pair, and without the tail this
 path closed a third, positive CM loop that latched the holds.
 
-6.4 Switches and resets
+9.4 Switches and resets
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The input switches are bootstrapped in switched isolated p-wells so that no
@@ -296,18 +540,20 @@ their bodies on a terminal, because SKY130's thresholds at ss and -40 C leave
 ordinary devices off at 0.9 V. The first-stage reset inside the ota (new port
 P1E) is new, for the reason given in section 2.4.
 
-7. Known limitations
---------------------
-
-The hold noise is estimated at about 274 uV rms at 125 C against the
-specification's 250 uV (Ocosh design review, CR-3). The .noise run at the end
-of the hold_loop bench gives 246 uV at ss_hot for the amplifier, switches and
-bias in hold, and the kT/C noise sampled onto Cs adds about 121 uV. The model
-that will carry the noise row is not built yet.
+10. Known limitations
+---------------------
 
 PARK falls together with PD while the ota's bias levels are still settling,
-about 100 ns after the bias starts, so the CMFB starts with a wrong charge
-that its refresh removes over about ten cycles. The step bench's judged holds
-show up to 68 mV of output CM error for this reason. The power-up sequencer,
-which holds clkgen parked for eight cycles after the bias is enabled, is not
-built yet.
+so the CMFB starts with a wrong charge that its refresh removes over about
+ten cycles. The step bench's judged holds show up to 50 mV of output
+CM error for this reason, and at ff with high passives, -40 C and 1.71 V the
+first hold after release drives the outputs high enough that the input
+switch sees 1.96 V for a moment (Ocosh design review, R3-3 and RV-1). The
+power-up sequencer, which holds clkgen parked after the bias is enabled, is
+not built yet.
+
+The hold noise meets its limit only as an estimate from .noise on the
+schematic's and the extraction's devices. The model that carries the
+specification's noise row is not built yet.
+
+The output offset (about 2 to 2.4 mV rms) is not trimmed.

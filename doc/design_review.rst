@@ -12,13 +12,25 @@ The plan was reviewed before any circuit existed, by reviewers who had no
 part in it and who worked concrete cases through it by hand. A second reading
 of the plan added two cases (R2). Two later changes to the architecture, the
 first-stage reset switch and the second-stage tail, were each reviewed the
-same way by one reviewer who had no part in them (CR). The table below keeps
-every finding with its severity, the fix or the reason for none, the test or
-run that covers it and the result of that run on the schematic.
+same way by one reviewer who had no part in them (CR). The first cut of the
+whole circuit was then read and run again at corners outside its own set,
+which added the ff_hot corner and ten findings (R3). The repairs of R3 changed
+the bias generator, the first-stage CM loop, the well ties of the mid-rail
+switches and the amplifier's scale, and were reviewed once more by one
+reviewer who had no part in them, with runs on a copy of the project (RV).
+The table below keeps every finding with its severity, the fix or the reason
+for none, the test or run that covers it and the result of that run.
 
-Results name the run that made them. "step, tt" is the step bench of
-``signoff/ocosh.toml`` at the tt corner, and so on. Every result is from the
-schematic, with wire loads estimated; nothing is extracted yet.
+Results name the run that made them. "CI run" is the sign-off of this
+revision's CI job on a clean clone, with the ota extracted from its layout
+and the other blocks on the schematic with estimated wire loads. The AC
+benches, step at every corner and four of the eight rej_vdd samples had
+finished when these figures were taken. "signoff sim" is a single bench run
+of this revision, with the ota extracted. "Schematic" is a sign-off run of
+the same circuits with the ota on the schematic with estimated wire loads,
+before the layout went in. "Crossing" is ``make crossings`` (Ocosh
+crossings). "step, tt" is the step bench of ``signoff/ocosh.toml`` at the tt
+corner, and so on.
 
 2. Findings
 -----------
@@ -42,43 +54,41 @@ The findings are listed below, most severe first within each group.
      - The SC CMFB drives the second-stage PMOS loads. The first-stage
        outputs have a continuous-time CM loop of their own inside the ota.
      - cm_loop checks the sign of each CM loop at 1 kHz before it prints the
-       worse margin: both loops negative at every corner, worse margin 57.1
-       deg (tt) to 59.4 deg (ss_cold). cm_kick starts the output CM 0.3 V
-       from VCM: thrown 0.32 to 0.34 V up and down, the output CM is within
-       6.1 mV of VCM 18 ns later at every corner (row cm_recovery).
+       worse margin: both loops negative at every corner, worse margin
+       55.1 deg at ss_cold (signoff sim). cm_kick throws the output CM at
+       least 0.3 V up and down: within 12.6 (ss_cold, schematic) mV of VCM 18 ns later at
+       every corner (row cm_recovery).
    * - DR-2
      - blocker
      - With Cs_p's top plate on the ota's INP the hold loop gain is +beta A0
        and the output runs to a rail in the first hold.
      - The ota is non-inverting from INP to OUTP, and each top plate drives
        the input that inverts its own output (TPP on the ota's INN).
-     - ota_ol prints the INP-to-OUTP phase at low frequency: -0.27 to -0.49
-       deg at every corner. hold_loop checks the sign before the margin:
-       negative at every corner, margin 80.5 deg (ff_cold) to 85.9 deg
-       (ss_cold). step, tt: 0.0058 % FS.
+     - ota_ol prints the INP-to-OUTP phase at low frequency: -0.17 to -0.49 deg at
+       every corner. hold_loop checks the sign before the margin: negative at
+       every corner, margin 81.6 (ff_hot) to 87.0 (ss_hot) deg. step, tt: 0.0081 % FS.
    * - DR-3
      - blocker
      - The noise budget left out the feedback factor on kT/C, the second
        stage and the noise bandwidth of the compensation zero, so the hold
        noise at 125 C was about 310 uV against 250 uV.
-     - Cc2 is 2 pF, sized from a .noise run of the hold configuration, with
-       gm1 scaled to keep beta*fu.
-     - The model's noise row is not built yet, so the row is pending. The
-       hold_loop bench ends with a .noise run of the hold configuration,
-       which gives 246 uV rms at ss_hot (125 C) for the amplifier, switches
-       and bias. With the sampled 121 uV that is about 274 uV, still over
-       the limit (see CR-3).
+     - Cc2 is 6 pF a side, sized from the per-device contributions of a
+       .noise run of the hold configuration, with the first stage scaled
+       with it (R3-2).
+     - Row noise_estimate (hold_loop at 125 C, both supply ends): worst
+       219.1 uV at ff_hot (CI run); over every process and both supply ends at 125 C the schematic gives 206.8 to 224.2 uV, the hold-phase .noise from 1 MHz
+       plus the sampled 2kT/(beta Cs). The model's noise row is pending
+       with the model.
    * - DR-4
      - major
      - The Cc2 path's left-half-plane zero near 1.2 beta*fu leaves a slow
        closed-loop pole that carries most of the step.
-     - The N-side cascode runs at 10 mS so the zero sits above 3 beta*fu.
-       The model will carry the zero.
-     - hold_loop prints fz over the loop crossover (from the operating
-       point's gm, not from a pole-zero run): 3.20 (ff_cold) to 4.03
-       (ss_cold). step prints the error at 10, 14 and 18 ns: worst 1.19 % FS
-       at 10 ns and 0.039 % FS at 14 ns (ss_cold), 0.0068 % FS at 18 ns
-       (ss_hot). model_agreement is pending with the model.
+     - The N-side cascode is wide and at gm/ID 21 so the zero sits near
+       3 beta*fu. The model will carry the zero.
+     - step prints the error at 10, 14 and 18 ns: worst 1.55 % FS at
+       10 ns, 0.153 % FS at 14 ns and 0.021 % FS at 18 ns (sign-off
+       run). The zero itself is no longer printed (RV-5). model_agreement is
+       pending with the model.
    * - DR-5
      - major
      - The boosted gate reaches 2.8 to 3.1 V above VSS at ff_cold, so a
@@ -86,10 +96,12 @@ The findings are listed below, most severe first within each group.
      - Every bootsw device on a boosted node sits in its own well tied to
        its source or to the boosted node, and the gate is discharged through
        a cascode gated at VDD.
-     - step prints stress_v over all six pairs of every bootsw device and
-       names the worst: 1.944 V at ff_cold, set by the delayed discharge
-       device XMDLY from drain to gate, 6 mV inside the rating. The planted
-       fault is not written yet and stands in the pending list.
+     - step reads each bootsw device's own vgs, vds and vbs, so all six
+       pairs follow from the device as connected, and names the worst:
+       1.9405 V at ff_cold (CI run) (XMGATE drain to gate). The
+       planted fault that moves the discharge cascode's body to VSS fails
+       switch_stress at every corner (faults check of the schematic sign-off
+       run, 2.71 to 2.84 V).
    * - DR-6
      - major
      - At ss, -40 C and 1.71 V an nfet_01v8 passing 0.9 V is off, so the
@@ -97,32 +109,39 @@ The findings are listed below, most severe first within each group.
      - Top-plate, flip, reset, first-stage reset and CMFB switches are lvt
        devices with their bodies tied to their sources, sized at ss_cold.
      - step prints the top plate's distance from VCM at the P1E edge: at
-       most 0.204 mV (row top_plate_settling). The crossing sweep of Ron at
-       ss_cold is not run yet and stands in the pending list.
+       most 0.170 mV (row top_plate_settling). The crossing sweep of
+       Ron at ss_cold and 1.71 V (crossing run of the first cut, whose
+       switch devices are unchanged): flip gate
+       187 ohm, top plate 2,130 ohm, output reset 1,560
+       ohm at worst over their signal ranges. The top-plate and reset
+       switches exceed their sizing targets of 2 and 1 kohm at the ends of
+       their ranges, while top_plate_settling and reset_residue hold.
    * - DR-7
      - major
      - The SC CMFB had no defined charge at power-up or in AC benches.
      - cmfb takes PARK and holds its sense capacitors at VCM - VBCM while
        parked. AC benches close each CM loop at DC through 1 GH and print
        the output CM.
-     - ota_ol, hold_loop and cm_loop print out_cm_v: 0.894 to 0.899 V at
-       every corner (row out_cm_op). powerup prints the output CM error: at
-       most 5.2 mV at the judged sample, whose hold error is at most 0.0086
-       % FS. A step run at ss_hot with twice the warm-up (holds 12 to 14,
-       run once outside CI) gave 0.0101 % FS against 0.0088 % FS, within
-       0.01 % FS. PARK falls with PD while the amplifier bias is still
-       settling, so PARK must outlast it (Ocosh design failures, section 7).
-       The power-up sequencer will provide that and is not built yet.
+     - The AC benches take the output CM from settled holds of the clocked
+       whole circuit (R3-8): out_cm_op 0.892 to 0.898 V at every corner.
+       powerup prints the output CM error at the judged sample: at most
+       8.6 (schematic) mV, with a hold error of at most 0.0136 % FS. PARK falls
+       with PD while the amplifier bias is still settling (Ocosh design
+       failures, section 7). The power-up sequencer will hold PARK and is
+       not built yet (R3-3).
    * - DR-8
      - minor
      - The locked rows imply about 86 us of whole-circuit transient per CI
        run, which can exceed the 30-minute aim.
      - Rejection records are 16 held samples, benches start parked, and CI
        prints CPU seconds per simulated microsecond of every run.
-     - The CI run's timing table: the sign-off took 224 s of wall time on 8
-       cores and 1590 CPU seconds, at 13 to 15 CPU seconds per simulated
-       microsecond for powerup and the rejection benches, 21 for sfdr and 53
-       to 60 for step, step_offset and cm_kick.
+     - The CI job prints CPU seconds per simulated microsecond of every
+       run. With the extracted ota in every bench the whole-circuit
+       transients cost about 8 times the schematic's CPU time (step at tt,
+       302 against 37 CPU seconds; a rej_vdd sample, 610 CPU seconds), so a
+       whole sign-off is estimated at about 80 minutes on 8 cores, over the
+       30-minute aim (pending entry ci-time). step_offset and cm_kick run at
+       a 100 ps step limit to save time.
    * - R2-1
      - major
      - The output reset cannot reset a two-stage amplifier. The first-stage
@@ -132,9 +151,9 @@ The findings are listed below, most severe first within each group.
        in track (new ota port P1E). A mismatch row of the project's own
        judges the hold error less the settled offset.
      - step prints the differential output at the P1E falling edge: at most
-       0.072 mV (ss_hot, row reset_residue). The mismatch row
-       hold_error_nooffset: at most 0.0065 % FS over 8 samples at tt, with
-       offsets from -3.5 to +3.8 mV.
+       0.773 mV (ss_hot, row reset_residue). The mismatch
+       row hold_error_nooffset: at most 0.0156 (ff_hot, signoff sim) % FS over 8 samples
+       at each of tt, ss_cold and ff_hot.
    * - R2-2
      - major
      - RDY can rise about 1 us before the only judged start-up sample, so a
@@ -151,7 +170,9 @@ The findings are listed below, most severe first within each group.
        at ss_hot, because the second stage turns its resistance into a
        Miller capacitance on the outputs (Ocosh design failures, section 8).
      - step prints the differential output at the P1E falling edge at every
-       corner: at most 0.072 mV (ss_hot, row reset_residue).
+       corner: at most 0.773 mV (ss_hot, row
+       reset_residue). The switch is now 96 um wide, because Cc2 at 6 pF
+       multiplies its residue four times more.
    * - CR-2
      - major
      - An offset estimated at 24.5 ns, inside the judged window, hides a
@@ -161,38 +182,193 @@ The findings are listed below, most severe first within each group.
        ns holds, of -FS/2 and +FS/2, in a bench of its own (step_offset).
        The judged window is compared against that offset.
      - step_offset prints how far the settled error moves over the last 100
-       ns of each long hold: at most 0.17 uV over 8 samples at tt. Row
-       hold_error_nooffset: 0.0065 % FS.
+       ns of each long hold: at most 1.9 uV. Row hold_error_nooffset:
+       0.0156 (ff_hot, signoff sim) % FS.
    * - CR-3
      - blocker
      - With the amplifier at 246 uV the hold noise at 125 C is about 274 uV
        against 250 uV. The amplifier share must fall to about 218 uV.
-     - Not fixed in this cut. The noise row is pending with its estimate.
-     - hold_loop prints noise_hold_uv at every corner (246 uV at ss_hot).
-       The model's noise row is pending.
+     - Fixed under R3-2.
+     - Row noise_estimate: worst 219.1 uV at ff_hot (CI run); over every process and both supply ends at 125 C the schematic gives 206.8 to 224.2 uV.
    * - CR-4
      - major
      - At ss_cold the second-stage tail sink sits on its knee (S2 at 0.11
        V), so the tail cuts the third CM loop (through Cs and the input
        pair) by only about 2.8 times.
-     - Not fixed in this cut. The loop was measured instead.
-     - cm_kick at ss_cold: thrown 0.32 to 0.34 V up and down, the output CM
-       is within 6.1 mV of VCM 18 ns later at every corner (row
-       cm_recovery).
+     - The second stage was rebiased with S2 near 0.26 V at tt: XM21 keeps
+       at least 127 mV past Vdsat at the five corners (S2 0.205 V at
+       ss_cold, schematic operating points).
+     - cm_kick: within 12.6 (ss_cold, schematic) mV of VCM 18 ns after a kick of at
+       least 0.3 V at every corner (row cm_recovery).
    * - CR-5
      - major
      - At ss_cold the headroom stack around the first-stage output does not
        close: second-stage tail, folding sources and first-stage tail are
        each below 50 mV past Vdsat, and slewing takes more.
-     - Not fixed in this cut.
-     - The crossing run that prints VDS - Vdsat of every ota device is not
-       run yet and stands in the pending list. hold_error at ss_cold: 0.0056
-       % FS from 18 to 24.5 ns, with 1.19 % FS left at 10 ns.
+     - Fixed in the resize: XM3 51 mV, XM3C 56 mV, XM4 91 mV, XM21 127 mV
+       past Vdsat at worst over the five corners (schematic operating
+       points).
+     - The crossing run's headroom table (Ocosh crossings, section 4).
+       hold_error at ss_cold: 0.0074 % FS.
    * - CR-6
      - minor
      - The slew budget leaves Cc2 out of the second-stage load. Each side
        slews 0.7 mA into about 3.75 pF, about 187 V/us.
      - The output reset and the first-stage reset keep the hold step to 0.3
-       V per side, which slews in about 1.6 ns.
-     - step's error at 10 ns: worst 1.19 % FS at 10 ns and 0.039 % FS at 14
-       ns (ss_cold), 0.0068 % FS at 18 ns (ss_hot).
+       V per side. With Cc2 at 6 pF the first stage slews at about 140 V/us
+       (0.83 mA), about 2.2 ns for 0.3 V, inside the window.
+     - step's error at 10, 14 and 18 ns: worst 1.55 %, 0.153 % and
+       0.021 % FS (CI run).
+   * - R3-1
+     - blocker
+     - At ff, 1.89 V, 125 C with low passives the amplifier lost its
+       operating point: output CM 1.081 V, dc_gain 62.6 dB, hold-loop margin
+       10.2 deg, step 2.8 % FS off. The constant-gm IBIAS rose to 41.7 uA,
+       because it goes as 1/(mu R^2), and every I R level shift in the ota
+       grew with it. The tail-copy diode went into triode, the tail ran at
+       2.3 times its design current and pulled the first-stage outputs down,
+       and the first-stage CM loop's diode load left its sense pair 39 mV,
+       so the loop latched with XP and XN near 0.5 V.
+     - The bias adds a threshold-referenced share to a sixth of the
+       constant-gm share (IBIAS 17.2 to 24.4 uA over the corners). The
+       first-stage CM sense half drains to VSS, the tail copy is cascoded
+       instead of resistor-shifted, and every other drop was sized for the
+       highest current.
+     - Every row at ff_hot, CI run unless marked: dc_gain 75.5 dB,
+       phase_margin 81.6 deg, hold_error 0.0146 % FS,
+       cm_phase_margin 65.2 (schematic) deg, out_cm_op 0.898 V.
+   * - R3-2
+     - blocker
+     - The hold noise at 125 C was 267 to 316 uV against 250 uV. The
+       top-plate well tie XMWT2 leaked 0.5 nA in hold at ff and its shot
+       noise, integrated through the bench's 1 GH path from 1 kHz, was
+       96 uV a side.
+     - XMWT2 is a standard-threshold device at L 0.5 um (20 pA in hold, a
+       1.8 uV droop over a hold). The estimate integrates the hold-phase
+       .noise from 1 MHz, because the top plate is reset every track
+       (Ocosh circuit design, section 5). The first stage was scaled 2.5
+       times with Cc2 at 6 pF a side.
+     - Row noise_estimate (hold_loop, 125 C, 1.71 and 1.89 V, every
+       corner): worst 219.1 uV at ff_hot (CI run); over every process and both supply ends at 125 C the schematic gives 206.8 to 224.2 uV. The model's noise
+       row is pending with the model.
+   * - R3-3
+     - major
+     - After PD falls the output CM runs towards a rail and returns over
+       about 300 ns, so the first holds after release are not valid.
+     - Open. The power-up sequencer enables the bias first and releases the
+       clocks and PARK a fixed count of cycles later.
+     - Not built yet (pending entry ctrl). The judged holds of step carry up
+       to 50 mV of output CM error (out_cm_err_mv, CI run).
+   * - R3-4
+     - major
+     - The output offset over mismatch was stated nowhere, and the
+       offset-free row ran at tt only.
+     - hold_error_nooffset runs at tt, ss_cold and ff_hot, 8 samples each,
+       and step_offset prints the offset it removes.
+     - hold_error_nooffset: worst 0.0156 % FS (ff_hot, signoff sim). Offset
+       mean and standard deviation in Ocosh circuit design, section 6.
+   * - R3-5
+     - major
+     - With low passives and 125 C the first cut had 71.3 to 71.7 dB of
+       dc_gain on the schematic before extraction.
+     - The bias no longer rises with low passives. The extracted ota is in
+       every bench.
+     - dc_gain, extracted: worst 75.5 dB at ff_hot (CI run). Crossings:
+       worst 70.9 dB at ff, 1.71 V, 125 C (the runs at ss with low passives and 125 C did not finish) dB.
+   * - R3-6
+     - minor
+     - switch_stress was 1.944 V at ff_cold, 6 mV inside the rating.
+     - A MOS load on P1BD takes XMDLY to 1.909 V. The maximum is now XMGATE
+       drain to gate, VDD plus the 51 to 55 mV kick of P1's rising edge
+       through XMXP and XMXK onto GX while the gate is still at VSS. The
+       kick scales with VDD and is largest at ff_cold, so the corner value
+       bounds it. A load on GX raised XMGATE's gate to source to 1.97 V,
+       and a dummy on P1B gained 6 mV, so neither was kept.
+     - switch_stress: 1.9405 V at ff_cold (CI run).
+       The planted fault (discharge NMOS body on the substrate) reads
+       2.71 to 2.84 V and fails the row.
+   * - R3-7
+     - major
+     - rej_vdd and rej_gnd passed on a dead circuit (PD never released).
+     - Each run is repeated with the tone off. No rej_db is printed unless
+       the tone-free offset is within 5 mV (the mismatch runs reach
+       3.95 mV) and every held sample of both runs is within 1.2 mV of the
+       sampled level plus that offset. The tone is judged on the difference
+       of the two records.
+     - A copy with PD held high: offset -300 mV, no rej_db, all four
+       rejection rows not measured (signoff sim at tt, two samples each).
+   * - R3-8
+     - major
+     - The AC benches took their operating point from their own picture of
+       the CMFB, so out_cm_op could not fail for a CMFB fault.
+     - Each AC bench first runs the clocked whole circuit for 20 holds,
+       takes the output CM and CMC from the last one, closes CMC at DC from
+       that, and stops when its own operating point is more than 5 mV away.
+       out_cm_op is the transient's figure.
+     - A copy with the refresh capacitors' VBCM plates on VSS: hold_loop at
+       tt gives out_cm_v 1.532 V and out_cm_op fails, while the AC margin
+       alone still read 81.0 deg.
+   * - R3-9
+     - major
+     - sfdr passed a track-and-hold that attenuates or does not hold.
+     - spectrum.py prints the fundamental and fails when it is more than
+       1.2 mV plus the track loss of the input network (1.57 mV at
+       9.69 MHz through 1.19 kohm and 1 pF) from 0.6 V.
+     - tests/test_spectrum.py: a clean record at a twentieth of full scale
+       and a flat record both fail. sfdr: fundamental
+       0.59945 V at tt on the schematic before the resize (0.55 mV off 0.6 V) V.
+   * - R3-10
+     - minor
+     - Bias and tail devices short of their 50 mV past Vdsat, IBIAS 27.5 uA
+       at ff_cold, and well ties that made before they broke at the P1E and
+       P2 edges.
+     - Bias mirror widened, tail copy cascoded, IBIAS 17.2 to 24.4 uA. Each
+       well's rail-side device runs on a phase that does not overlap its
+       ties (P2 or P2B against P1E ties, P1 or P1B against P2 ties).
+     - Every ota and bias device keeps 50 mV past Vdsat at the five corners
+       (schematic operating points). The review run below measured no tie
+       current above 0.1 uA at any edge. At the crossings some devices fall
+       short (RV-4).
+   * - RV-1
+     - major
+     - At ff with high passives, -40 C and 1.71 V the first hold after PD
+       falls drives the output CM to 1.8 V, and when P2 falls the bottom
+       plate is kicked to 1.96 V while the input switch gate is at VSS:
+       switch_stress 1.960 V (XMSW gate to source), and the flip NMOS sees
+       1.961 V drain to gate. The five corners pass.
+     - Open with R3-3. Holding PARK and the clocks until the bias and VBCM
+       have settled removes the excursion. The flip, top-plate and reset
+       devices are not read by switch_stress, whose row covers bootsw.
+     - Crossing run of step (reviewer's run). Listed in signoff/pending.
+   * - RV-2
+     - minor
+     - The switch_stress margin is 9 mV at ff_cold, set by XMGATE, not the
+       41 mV that the XMDLY change suggested.
+     - Recorded under R3-6, with the reason that the corner bounds it.
+     - switch_stress at ff_cold and the crossings.
+   * - RV-3
+     - minor
+     - The first-stage CM sense pair is twice the width of the reference
+       half, so XP and XN sit 43 to 175 mV above VREFX (0.87 to 1.02 V),
+       and at ss with low passives, -40 C the CM tail source is in triode.
+     - Not fixed. An equal reference half moves XP down by up to 175 mV and
+       takes the same from the second-stage tail's headroom at ss_cold,
+       which needs the second stage resized with it. No row fails.
+     - Crossing headroom table (Ocosh crossings, section 4).
+   * - RV-4
+     - minor
+     - At ss with low passives IBIAS reaches 26 uA, and bias XM2 keeps
+       19 mV and the tail cascode XM3C 28 to 32 mV past Vdsat. At ff with
+       high passives IBIAS falls to 15.7 uA.
+     - Not fixed. Every row holds at these crossings.
+     - Crossing runs of headroom and step.
+   * - RV-5
+     - minor
+     - The compensation-zero print was removed with the probe inside the
+       ota. From the schematic's gm of XM8 and 6 pF the zero is 2.57 to
+       3.17 times the loop crossover, against 3.
+     - hold_loop prints the frequency of -180 deg over the crossover
+       (f180_over_ugf) instead, and step prints the error at 10 and 14 ns.
+       The model is to carry the zero.
+     - f180_over_ugf: 6.1 at worst (CI run). step err_14ns_pct worst
+       0.153 % FS.

@@ -114,3 +114,134 @@ The kit's p-well to deep n-well diode, given its area in um2, has a series
 resistance near 1e-11 ohm, which stalled the transient solver at ss_cold. It
 is left off the isolated p-wells, whose reverse-biased junctions load their
 nets with about 20 fF. The n-well diodes are kept.
+
+12. Operating point lost at ff and 125 C
+----------------------------------------
+
+At ff, 1.89 V, 125 C with low passives the output CM sat at 1.081 V and the
+hold loop had 10 degrees of margin. The constant-gm IBIAS rose to 41.7 uA,
+and every I R level shift in the ota grew with it. A 0.56 V drop on the
+tail-copy resistor put that diode in triode, so the tail ran at 2.3 times its
+design current and pulled XP and XN down. The first-stage CM loop's diode
+load then needed 1.12 V of Vgs, which left its sense pair 39 mV, and the loop
+latched with XP near 0.5 V. The sense half now drains to VSS, the tail copy
+is cascoded, the other drops were sized for the highest current, and the
+bias sums a threshold share with the constant-gm share (17 to 25 uA over the
+corners).
+
+13. Top-plate well tie counted as noise
+---------------------------------------
+
+The well tie XMWT2 of each top plate, an lvt device, leaked 0.55 nA with
+0.9 V across it in hold at ff and 125 C. Its shot noise through the bench's
+1 GH top-plate path, integrated from 1 kHz, gave 96 to 101 uV a side. XMWT2
+is now a standard-threshold device at L = 0.5 um (20 pA), and the noise
+estimate starts at 1 MHz because the plate is reset every track.
+
+14. Threshold reference stuck at zero current
+---------------------------------------------
+
+The first threshold reference had a PMOS diode stack that did not fit in
+1.71 V at ss_cold. With an lvt mirror and follower it fitted, but a start-up
+that held the mirror gate low left it stuck, and a trickle start took 150 ns
+and relaxed. A kicker on the Vgs node, cleared by that node through a weak
+detector, now starts it in about 40 ns.
+
+15. First-stage CM loop at 39 degrees
+-------------------------------------
+
+Widening the CM sinks at L = 2 um moved the CMFS pole in with their gate
+capacitance, and the first-stage CM loop fell to 39 degrees at ss_cold. The
+CM sinks and their diode are now at L = 1 um.
+
+16. Tail stack split with temperature
+-------------------------------------
+
+The tail node TB moved with temperature, so hot corners squeezed the tail
+XM3 and cold corners the cascode XM3C. A denser cascode-bias diode (XMB20)
+and a shorter XRB7 make TB rise with temperature and keep both devices
+50 mV past Vdsat at the five corners.
+
+17. Internal levels too slow at 20 uA
+-------------------------------------
+
+With the first stage scaled 2.5 times, 20 uA bias branches took about 250 ns
+to charge the large gates after PD fell, which left up to 245 mV of output CM
+error and 0.38 % FS of hold error at ss_cold. The branches run at 34 uA.
+
+18. Top plates moved before the switch opened
+---------------------------------------------
+
+The 96 um first-stage reset slowed the P1E edge, and the top plates moved
+0.47 to 0.75 mV before the top-plate switches opened (limit 0.3 mV). The
+P1E driver in clkgen is twice as strong.
+
+19. Discharge delay node above VDD
+----------------------------------
+
+The edge of P1BN kicked the delayed discharge gate P1BD 58 mV above VDD,
+which set the switch stress at ff_cold. A MOS load on P1BD (XMDCN) removes
+the kick.
+
+20. Kick of cm_kick below 0.3 V
+-------------------------------
+
+With 6 pF of Cc2 on each output, the bench's 0.5 pF kick capacitors moved
+the output CM only 0.27 to 0.32 V, and the bench refused the run, so
+cm_recovery was not measured at four corners. The kick capacitors are now
+0.7 pF.
+
+21. Layout slips found by DRC and LVS
+-------------------------------------
+
+The first layouts of the ota failed as listed below. Each was mended in the
+script.
+
+- The input pair's body is TAIL, not VSS. It now sits in an isolated p-well
+  with its tap on TAIL.
+- SP, SN and VBN2 were shorted because a row height left out the lift of an
+  isolated well, so gate tracks ran over the sinks. The row height includes
+  it now.
+- li.5: li strips clipped to the diffusion left less than 0.08 um past the
+  licons. They are no longer clipped.
+- m3.6: spine stubs with one connection were below the minimum metal-3
+  area. Every spine is at least 0.8 um long.
+- INP and INN were shorted where interdigitated gates crossed on a shared
+  track level. Partners that cross take neighbouring levels.
+- Unequal finger counts in one diffusion gave the CM sense devices wrong
+  widths. The finger count comes from the pattern, and the script stops if
+  finger widths differ.
+- nwell.7: the reset's deep n-well was under 4.5 um from the load row's
+  n-well. The next row is placed clear of it.
+
+22. Transient inside the AC benches
+-----------------------------------
+
+The whole-circuit transient that sets the AC benches' operating point
+stopped with "timestep too small" at the PD edge when it started from the
+operating point of the combined netlist. It now starts from zero with VDD up
+and PD high (uic). Its save list also carried over to the AC analyses, which
+then lost their vectors, so the list is deleted after the transient.
+
+23. cm_loop without the schematic core
+--------------------------------------
+
+cm_loop breaks the first-stage CM loop on a copy of ota_core and ota_cm1.
+With the ota extracted, those subcircuits were no longer in the netlist and
+the run stopped on an unknown subcircuit. The deck includes the ota's
+schematic file, so the first-stage CM loop is judged on the schematic core
+while the output CM loop uses the extracted ota.
+
+24. Extracted ota eight times slower
+------------------------------------
+
+Magic's extraction gives one transistor per finger, 963 in the ota, so the
+whole-circuit transients ran about 8 times slower than on the schematic (step
+at tt, 302 against 37 CPU seconds) and the sign-off overran its time.
+step_offset and cm_kick now run with a 100 ps step limit, which moved the
+offset-free error by less than 1e-4 % FS and cut their time 4.4 times.
+
+Fewer, wider fingers on the DC-biased devices were also tried (628
+transistors, step 39 % faster). The wider folding sources and PMOS cascodes
+took 5 degrees from the first-stage CM loop at ss_cold (55.1 to 50.1) and
+2.8 degrees at tt, so the change was not kept.

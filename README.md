@@ -26,6 +26,9 @@ The INP side is drawn below. The INN side mirrors it, with its top plate on the 
  CLK, PD --> clkgen --> P1 P1B P1E P1EB P2 P2B PARK
  PD -------> bias ----> IBIAS --> ota (first-stage reset on P1E)
  OUTP, OUTN, VCM, VBCM, PARK --> cmfb --> CMC --> ota second-stage loads
+
+ ota: drawn (layout/ota.py) and simulated extracted in every bench;
+      every other block: schematic with estimated wire loads
 ```
 
 The top-level ports are listed below.
@@ -39,60 +42,72 @@ The top-level ports are listed below.
 | PD | input | power-down; high parks the clocks and turns the bias off |
 | OUTP, OUTN | output | held output, valid from 18 to 24.5 ns after the falling edge of CLK |
 
-The circuit is described in *Ocosh circuit design*, its review in *Ocosh design review*, and
-the failures met on the way in *Ocosh design failures* (all under `doc/`).
+The circuit is described in *Ocosh circuit design*, its review in *Ocosh design review*, the
+failures met on the way in *Ocosh design failures*, and the crossing runs in *Ocosh
+crossings* (all under `doc/`). The drawn hold amplifier is shown below (`doc/ota_layout.png`,
+from the GDS that `make layout` writes).
+
+![ota layout](doc/ota_layout.png)
 
 ## 2. Results
 
 The table below gives every row of the specification and the project's own rows with the
-worst value over the corners that the row names. All values come from the schematic with
-estimated wire loads, in the sign-off run `signoff run signoff/ocosh.toml` of this revision
-(CI, 8 cores). Nothing is extracted yet, although the specification asks for the gain and
-phase margin on the extracted amplifier core.
+worst value over the corners and conditions that the row names, its margin to the limit and
+the run that made it. "CI run" is the sign-off of this revision's CI job on a clean clone, in
+which the ota is the extracted layout (capacitance only) and every other block is the
+schematic with estimated wire loads. That run was stopped after the AC benches, step at every
+corner and four rej_vdd samples had finished, so the rows it had not reached are given from
+a single bench run of this revision (`signoff sim`, ota extracted) or from the whole
+sign-off run of the same circuits with the ota on the schematic, before the layout went in.
 
-| Row | Limit | Worst value | At | Source |
-|---|---|---|---|---|
-| dc_gain | >= 66 dB | 78.3 dB | ss_hot | schematic, ota_ol |
-| phase_margin | >= 55 deg | 80.5 deg | ff_cold | schematic, hold_loop |
-| hold_error | <= 0.1 %FS | 0.0088 %FS | ss_hot | schematic, step |
-| hold_error_tt | <= 0.1 %FS | 0.0058 %FS | tt | schematic, step |
-| sfdr | >= 60 dBc | 100.2 dBc | tt | schematic, sfdr |
-| rej_vdd | >= 36 dB | 67.8 dB | tt, 8 mismatch samples | schematic, rej_vdd |
-| rej_gnd | >= 36 dB | 70.6 dB | tt, 8 mismatch samples | schematic, rej_gnd |
-| noise | <= 250 uV | not measured (pending) | | the model is not built yet |
-| power | <= 12 mW | 5.65 mW | tt | schematic, sfdr |
-| model_agreement | <= 0.03 %FS | not measured (pending) | | the model is not built yet |
-| switch_stress | <= 1.95 V | 1.944 V | ff_cold | schematic, step |
-| cm_phase_margin | >= 45 deg | 57.1 deg | tt | schematic, cm_loop |
-| startup | <= 0.1 %FS | 0.0086 %FS | ss_hot, tramp 1 us | schematic, powerup |
-| logic_bench, logic_checks, logic_reset | | not measured (pending) | | the power-up sequencer is not built yet |
-| flow_violations, flow_setup, flow_hold | | not measured (pending) | | the power-up sequencer is not built yet |
-| sfdr_model (stretch) | >= 66 dBc | not measured | | the model is not built yet |
-| rej_vdd_45m (stretch) | >= 30 dB | 52.1 dB | tt, 8 mismatch samples | schematic, rej_vdd |
-| rej_gnd_45m (stretch) | >= 30 dB | 63.8 dB | tt, 8 mismatch samples | schematic, rej_gnd |
-| hold_error_nooffset (own) | <= 0.1 %FS | 0.0065 %FS | tt, 8 mismatch samples | schematic, step_offset |
-| cm_recovery (own) | <= 30 mV | 6.1 mV | ss_hot | schematic, cm_kick |
-| reset_residue (own) | <= 1.2 mV | 0.072 mV | ss_hot | schematic, step |
-| top_plate_settling (own) | <= 0.3 mV | 0.204 mV | tt | schematic, step |
-| out_cm_op (own) | 0.87 to 0.93 V | 0.894 V | ss_hot | schematic, hold_loop |
+| Row | Limit | Worst value | At | Margin | Source and run |
+|---|---|---|---|---|---|
+| dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run |
+| phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run |
+| hold_error | <= 0.1 %FS | 0.0208 %FS | ss_hot | 0.079 %FS | extracted ota, step, CI run |
+| hold_error_tt | <= 0.1 %FS | 0.0081 %FS | tt | 0.092 %FS | extracted ota, step, CI run |
+| sfdr | >= 60 dBc | 93.3 dBc | tt | 33.3 dBc | schematic, sfdr, signoff run on the schematic |
+| rej_vdd | >= 36 dB | 60.7 dB | tt, samples 1 to 4 of 8 | 24.7 dB | extracted ota, rej_vdd, CI run (4 samples finished); 66.3 dB over 8 samples on the schematic |
+| rej_gnd | >= 36 dB | 66.3 dB | tt, 8 samples | 30.3 dB | schematic, rej_gnd, signoff run on the schematic |
+| noise | <= 250 uV | not measured | | | pending with the model; the estimate is the own row noise_estimate |
+| power | <= 12 mW | 7.65 mW | tt | 4.35 mW | schematic, sfdr, signoff run on the schematic |
+| model_agreement | <= 0.03 %FS | not measured | | | pending with the model |
+| switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 9.5 mV | extracted ota, step, CI run |
+| cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota, cm_loop, signoff sim (first-stage loop on the schematic core) |
+| startup | <= 0.1 %FS | 0.0136 %FS | ff_hot, tramp 1 us | 0.086 %FS | schematic, powerup, signoff run on the schematic |
+| logic_bench, logic_checks, logic_reset | | not measured | | | pending with the power-up sequencer |
+| flow_violations, flow_setup, flow_hold | | not measured | | | pending with the power-up sequencer |
+| sfdr_model (stretch) | >= 66 dBc | not measured | | | pending with the model |
+| rej_vdd_45m (stretch) | >= 30 dB | 46.9 dB | tt, 8 samples | 16.9 dB | schematic, rej_vdd, signoff run on the schematic |
+| rej_gnd_45m (stretch) | >= 30 dB | 64.3 dB | tt, 8 samples | 34.3 dB | schematic, rej_gnd, signoff run on the schematic |
+| hold_error_nooffset (own) | <= 0.1 %FS | 0.0156 %FS | ff_hot, 8 samples | 0.084 %FS | extracted ota, step_offset, signoff sim; tt 0.0089 %FS on the schematic |
+| cm_recovery (own) | <= 30 mV | 12.6 mV | ss_cold | 17.4 mV | schematic, cm_kick, signoff sim |
+| reset_residue (own) | <= 1.2 mV | 0.773 mV | ss_hot | 0.43 mV | extracted ota, step, CI run |
+| top_plate_settling (own) | <= 0.3 mV | 0.170 mV | tt | 0.13 mV | extracted ota, step, CI run |
+| noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot (125 C, 1.89 V) | 30.9 uV | extracted ota, hold_loop, CI run; 224.2 uV at ff, 125 C on the schematic |
+| out_cm_op (own) | 0.87 to 0.93 V | 0.8922 V | ss_cold | 22 mV | extracted ota, hold_loop, CI run |
 
-The rows that are not measured yet, and the parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+The rows that are not measured yet, the parts not built yet and the findings still open are
+listed in `signoff/pending`, which CI prints. The drawn ota is also signed off alone in
+`signoff/ota.toml`: its DRC (KLayout and Magic), LVS (netgen) and extraction pass, and the row ota_dc_gain reads 75.6 dB at worst (ff_hot, 20 uA bench bias) against 66 dB. The cell is 175 by 203 um (35,601 um2) with 3,770 fF of wiring capacitance. These come from a run of `signoff run signoff/ota.toml` on this layout.
 
 ## 3. Set-up and use
 
-On a machine with the tools of section 4, two commands do all the set-up. The first runs the
-main job, the whole circuit at typical (the step and sfdr benches, printing their figures).
-The second runs the tests and the whole sign-off.
+On a machine with the tools of section 4, two commands do all the set-up. The first builds the
+ota layout and runs the main job, the whole circuit at typical (the step and sfdr benches,
+printing their figures). The second runs the tests and the whole sign-off.
 
 ```
 make main
 make test
 ```
 
-`make test` runs the pytest tests of the project's own measurements and then
-`signoff run signoff/ocosh.toml` at every corner, and prints `signoff/pending`. `make char`
-remakes the sizing tables in `char/tables`. While designing, one bench runs at one corner with
+`make test` runs the pytest tests of the project's own measurements, builds the ota layout
+(`make layout`), runs `signoff run` on `signoff/ocosh.toml` (the whole circuit at every
+corner) and on `signoff/ota.toml` (the drawn ota: DRC, LVS, extraction and its own row), and
+prints `signoff/pending`. `make char` remakes the sizing tables in `char/tables`, and
+`make crossings` reruns the crossing benches outside CI and rewrites `doc/crossings.rst`.
+While designing, one bench runs at one corner with
 `signoff sim signoff/ocosh.toml BENCH --corner tt`.
 
 ## 4. Required tools
@@ -103,9 +118,10 @@ The project needs the tools below.
 |---|---|
 | `signoff` (1.6c here) | the sign-off: it runs every bench at every corner and judges each row |
 | ngspice (45 here) | every simulation |
-| SKY130 PDK under `$PDK_ROOT` | device models |
-| Python 3 with numpy and pytest (`requirements.txt`) | `benches/spectrum.py`, `tools/cputime.py`, `char/run.py` and the tests |
-| GNU make | the targets above |
+| SKY130 PDK under `$PDK_ROOT` | device models, DRC decks and Magic's technology |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the ota, run by `signoff` |
+| Python 3 with numpy, gdstk and pytest (`requirements.txt`) | `layout/ota.py`, `benches/spectrum.py`, `tools/`, `char/run.py` and the tests |
+| GNU make and patch | the targets above; `signoff` plants the faults with patch |
 
 `signoff` decides whether the design is done. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -118,10 +134,12 @@ The project is laid out as below.
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block: ota, cmfb, bias, bootsw, clkgen, and the top level ocosh |
-| `benches/` | ngspice testbenches and `spectrum.py`, the SFDR measurement |
-| `signoff/` | `ocosh.toml` (benches and the project's own rows), `ocosh.limits.toml` (the specification's rows, locked), `pending` |
+| `layout/` | `ota.py`, the gdstk script that draws the ota, and `snapshot.py`, which renders `doc/ota_layout.png` |
+| `benches/` | ngspice testbenches, their shared include files, and `spectrum.py`, the SFDR measurement |
+| `signoff/` | `ocosh.toml` (benches, the project's own rows and the planted circuit fault), `ota.toml` (the drawn ota, its bench and the planted layout fault), the locked `ocosh.limits.toml` and `ota.limits.toml`, and `pending` |
+| `crossings/` | the crossing corners and benches that `make crossings` runs |
 | `char/` | decks and script that make the gm/ID, inverter and switch tables, and the tables |
-| `tests/` | tests of `spectrum.py` and `tools/cputime.py`; `tests/cases/` holds their inputs |
-| `tools/cputime.py` | CPU seconds per simulated microsecond of each sign-off run |
-| `doc/` | circuit design, design review and design failures |
+| `tests/` | tests of the project's own measurements and tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `tools/` | `cputime.py` (CPU seconds per simulated microsecond of each sign-off run) and `crossings.py` (the crossing runs and their tables) |
+| `doc/` | circuit design, design review, design failures, crossings and the layout picture |
 | `.ci/run` | the CI job |
