@@ -71,11 +71,14 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 let amplitude = tone
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.1n $&tstop
+
+* A 0.5 ns step limit reads rej_db 0.3 dB lower than a 0.1 ns run at tt,
+* with the offset and spread within 0.01 mV, in 40 % of its time.
+tran 0.5n $&tstop
 set toneplot = $curplot
 alterparam tone = 0
 reset
-tran 0.1n $&tstop
+tran 0.5n $&tstop
 set quietplot = $curplot
 
 * ---- held and sampled levels at each t0 ----
