@@ -137,6 +137,15 @@ outputs, so its width follows Cc2. P1E's driver in clkgen was made twice as
 strong for the wider switch, because a slow P1E edge moved the top plates
 before the top-plate switches opened.
 
+The output reset is 8 um wide in each device. At the start of track the
+bottom plates swing from the outputs to the new input and kick the top plates
+about 0.7 V apart, and the amplifier carries that kick onto the outputs. The
+outputs then decay with the reset's resistance against the second stage's
+Miller load, with a time constant of about 0.33 ns + 13.7 ns um / W, so the
+difference left when P1E falls shrinks exponentially with the width. At ss
+with low passives, -40 C and 1.71 V, 5 um left 1.57 mV and 8 um leaves
+0.10 mV (Ocosh design failures, section 25).
+
 3. Sampling network
 -------------------
 
@@ -165,7 +174,8 @@ over a hold.
 The resistances below are the sizing targets and the worst values of the
 crossing sweep at ss_cold and 1.71 V over each switch's own signal range, from
 the schematic. They come from the crossing run of the first cut, whose
-switch devices are the same as in this revision.
+switch devices are the same as in this revision except the output reset,
+whose figure is from the ron bench at ss_cold after it was widened.
 
 .. list-table::
    :header-rows: 1
@@ -192,14 +202,13 @@ switch devices are the same as in this revision.
      - 2,130 ohm
      - crossing
    * - Output reset
-     - lvt NMOS 5 um, lvt PMOS 5 um
+     - lvt NMOS 8 um, lvt PMOS 8 um
      - 1 kohm
-     - 1,560 ohm
-     - crossing
+     - 976 ohm
+     - ron, ss_cold
 
-The top-plate switch and the output reset exceed their targets at the ends
-of their ranges. Their rows, top_plate_settling and reset_residue, hold at
-every corner.
+The top-plate switch exceeds its target at the end of its range. Its row,
+top_plate_settling, holds at every corner.
 
 The phases come from clkgen, built from static CMOS gates. P1E falls first
 and opens the top-plate switches and both resets, which fixes the sampled

@@ -245,3 +245,31 @@ Fewer, wider fingers on the DC-biased devices were also tried (628
 transistors, step 39 % faster). The wider folding sources and PMOS cascodes
 took 5 degrees from the first-stage CM loop at ss_cold (55.1 to 50.1) and
 2.8 degrees at tt, so the change was not kept.
+
+25. Reset residue of 1.57 mV at a crossing
+------------------------------------------
+
+At ss with low passives, -40 C, 1.71 V the outputs were still 1.57 mV apart
+when P1E fell (row reset_residue, limit 1.2 mV), against at most 0.77 mV at
+the five corners. The residue was not a slow tail of the previous hold alone.
+At the start of track the bottom plates swing from the outputs to the new
+input and kick the top plates about 0.7 V apart, and the amplifier carries
+that kick onto the outputs, which were driven back to about 140 mV apart 8 ns
+into the track. They then decayed with the output reset's resistance against
+the Miller load of the second stage, with a time constant of 3.1 ns, and the
+16 ns left was not enough. The residue also grew over the judged holds (0.42,
+1.21 and 1.57 mV) as the track common mode rose from 0.81 to 0.86 V and
+weakened the reset's NMOS. The time constant went as 0.33 ns + 13.7 ns um / W
+over the widths tried (3.1 ns at 5 um, 2.0 ns at 8 um, 1.7 ns at 10 um).
+
+The output reset is now 8 um wide in both devices, and the first-stage reset
+in the ota is unchanged. With the extracted ota, the residue at the crossing
+fell from 1.57 mV (make crossings, and the same step deck rerun with more
+vectors saved) to 0.10 mV (``signoff sim crossings/crossings.toml step
+--corner ss_lowrc --at temp=-40``). At ss_cold it fell from 0.64 to 0.057 mV
+and at ss_hot from 0.77 to 0.068 mV (``signoff sim signoff/ocosh.toml step``
+at each corner). At the five corners the hold error is 0.0074 to 0.0208 % FS,
+the top-plate settling 0.0345 to 0.171 mV and the switch stress 1.762 to
+1.941 V, each within 1 % of its earlier figure where one is recorded. The
+reset's worst resistance at ss_cold over 0.6 to 1.2 V is 976 ohm (ron bench),
+against 1,560 ohm before.

@@ -81,15 +81,19 @@ XCLK    VDD  VSS   CLK   PD    P1    P1B   P1E   P1EB  P2    P2B   PARK  clkgen
 * where the outputs swing 0.3 V either side of the common mode. Each well is
 * tied to both outputs, so it sits midway while they are still apart at the
 * start of track.
-XMRN    OUTP P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 800 ohm with XMRP at ss_cold, 0.9 V
-XMRP    OUTP P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The top-plate kick drives the outputs apart early in track, and they then
+* decay with the reset's resistance against the Miller load of the second
+* stage, so the residue at P1E falls exponentially with W. At ss with low
+* passives, -40 C, 1.71 V it was 1.57 mV at 5 um and is 0.10 mV at 8 um.
+XMRN    OUTP P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 400 ohm with XMRP at ss_cold, 0.9 V; track decay 2.0 ns
+XMRP    OUTP P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMWRN1  WRN  P1E   OUTN  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRN2  WRN  P1E   OUTP  WRN   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRN3  WRN  P2    VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRP1  WRP  P1EB  OUTN  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRP2  WRP  P1EB  OUTP  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMWRP3  WRP  P2B   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XDRP    VSS  WRP   sky130_fd_pr__model__parasitic__diode_ps2dn area=8  perim=12
+XDRP    VSS  WRP   sky130_fd_pr__model__parasitic__diode_ps2dn area=13 perim=18  $ n-well of the 8 um XMRP
 
 * ---- VCM decoupling ------------------------------------------------------
 XCVCM1  VCM  VSS   sky130_fd_pr__cap_mim_m3_1  W=23.3 L=23.3  $ 1.09 pF each
