@@ -61,3 +61,23 @@ def test_headroom_line_keeps_its_sign():
     match = crossings.HEADROOM.match("headroom xota.xcore.xm14 -0.0365027")
     assert match.group(1) == "xota.xcore.xm14"
     assert float(match.group(2)) == pytest.approx(-0.0365027)
+
+
+# ============================================================================
+# Resumed runs
+# ============================================================================
+def test_resume_keeps_a_finished_run_and_reruns_a_stopped_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    simulated = []
+    monkeypatch.setattr(crossings, "simulate", lambda *job: simulated.append(job[0]) or "new")
+    monkeypatch.setattr(crossings, "read_run", lambda *job: "kept")
+    finished = ("step", ("slow_cold",), {})
+    stopped = ("ota_ol", ("slow_cold",), {})
+    (tmp_path / "step" / "slow_cold").mkdir(parents=True)
+    (tmp_path / "step" / "slow_cold" / "signoff.status").write_text("0\n")
+    (tmp_path / "ota_ol" / "slow_cold").mkdir(parents=True)
+
+    assert crossings.run(finished, resume=True) == "kept"
+    assert crossings.run(stopped, resume=True) == "new"
+    assert crossings.run(finished, resume=False) == "new"
+    assert simulated == ["ota_ol", "step"]

@@ -140,6 +140,14 @@ def simulate(bench, crossing, conditions):
     return read_run(bench, crossing, conditions)
 
 
+def run(job, resume):
+    bench, crossing, _ = job
+    # A run that finished has its status file. One stopped part-way has none and runs again.
+    if resume and (OUT / bench / crossing[0] / "signoff.status").is_file():
+        return read_run(*job)
+    return simulate(*job)
+
+
 def read_run(bench, crossing, conditions):
     folder = OUT / bench / crossing[0]
     output = folder / "signoff.out"
@@ -301,6 +309,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=PARALLEL, help="simulations at a time")
     parser.add_argument("--tables", action="store_true",
                         help="write the tables from the runs already in build/crossings")
+    parser.add_argument("--resume", action="store_true",
+                        help="keep the runs that finished in build/crossings and run the rest")
     options = parser.parse_args(argv)
 
     try:
@@ -321,7 +331,7 @@ def main(argv=None):
             results = [read_run(*job) for job in jobs]
         else:
             with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-                results = list(pool.map(lambda job: simulate(*job), jobs))
+                results = list(pool.map(lambda job: run(job, options.resume), jobs))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
