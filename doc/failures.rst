@@ -246,6 +246,19 @@ transistors, step 39 % faster). The wider folding sources and PMOS cascodes
 took 5 degrees from the first-stage CM loop at ss_cold (55.1 to 50.1) and
 2.8 degrees at tt, so the change was not kept.
 
+The AC benches were the largest share left, because each runs 20 clocked
+holds of the whole circuit beside its own circuit before its analyses. That
+transient, the power-up transient and the rejection transients now run with
+a 0.5 ns step limit instead of 0.1 ns. Against 0.1 ns runs at tt the settled
+output CM moved by 0.03 mV, the power-up hold error by 2e-4 % FS and rej_db
+by 0.3 dB, and each took 35 to 40 % of its former time. Solving both
+circuits of an AC bench apart, with an ``.if`` on a stage parameter, failed
+at load, because ngspice then evaluates the kit's parameter files in order
+and the resistor models use parameters that a later file defines. The KLU
+solver took 22 % less time on the step bench but stopped on a too small
+timestep at the start of hold_loop's transient (node ocm of its 1 GH
+closure), so the sparse solver is kept.
+
 25. Reset residue of 1.57 mV at a crossing
 ------------------------------------------
 

@@ -81,3 +81,16 @@ def test_resume_keeps_a_finished_run_and_reruns_a_stopped_one(tmp_path, monkeypa
     assert crossings.run(stopped, resume=True) == "new"
     assert crossings.run(finished, resume=False) == "new"
     assert simulated == ["ota_ol", "step"]
+
+
+def test_figures_come_from_the_crossings_own_run(tmp_path):
+    runs = tmp_path / "spec" / "hold_loop"
+    for name, value in [("ss_cold", 86.7), ("ss_cold_temp_125_vdd_1.71", 87.5),
+                        ("ss_cold_temp_125_vdd_1.89", 87.9)]:
+        (runs / name).mkdir(parents=True)
+        (runs / name / "run.log").write_text(f"pm_deg = {value}\n")
+    assert [log.parent.name for log in crossings.own_logs(tmp_path, "hold_loop")] == ["ss_cold"]
+
+
+def test_no_run_gives_no_log(tmp_path):
+    assert crossings.own_logs(tmp_path, "hold_loop") == []

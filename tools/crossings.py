@@ -148,6 +148,13 @@ def run(job, resume):
     return simulate(*job)
 
 
+def own_logs(folder, bench):
+    """The log of the crossing's own run. A row's own conditions (the noise
+    row's 125 C, say) add runs whose folder names are longer."""
+    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"), key=lambda log: (len(log.parent.name), log.parent.name))
+    return logs[:1]
+
+
 def read_run(bench, crossing, conditions):
     folder = OUT / bench / crossing[0]
     output = folder / "signoff.out"
@@ -162,7 +169,7 @@ def read_run(bench, crossing, conditions):
         row = ROW.match(line.strip())
         if row:
             rows.append((row.group(1), row.group(2), row.group(3).strip()))
-    for log in sorted(folder.glob(f"spec/{bench}/*/run.log")):
+    for log in own_logs(folder, bench):
         for line in log.read_text(errors="replace").splitlines():
             margin = HEADROOM.match(line.strip())
             if margin:
@@ -244,8 +251,11 @@ def write_doc(results, device_names, sweep):
     text += [""]
 
     text += ["2. Figures", "----------", "",
-             "The figures printed by each bench at each crossing are given below. A",
-             "bench that stopped before printing a figure shows no value.", ""]
+             "The figures printed by each bench at each crossing are given below, from",
+             "the run at the crossing's own temperature and supply. The runs that a row",
+             "adds at its own conditions (noise_estimate at 125 C and both supply ends)",
+             "are judged in section 3. A bench that stopped before printing a figure",
+             "shows no value.", ""]
     rows = []
     for bench, blocks, _, figures in BENCHES:
         for figure in figures:
