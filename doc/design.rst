@@ -173,9 +173,8 @@ over a hold.
 
 The resistances below are the sizing targets and the worst values of the
 crossing sweep at ss_cold and 1.71 V over each switch's own signal range, from
-the schematic. They come from the crossing run of the first cut, whose
-switch devices are the same as in this revision except the output reset,
-whose figure is from the ron bench at ss_cold after it was widened.
+the schematic, in the crossing run of this revision (Ocosh crossings,
+section 5).
 
 .. list-table::
    :header-rows: 1
@@ -199,13 +198,13 @@ whose figure is from the ron bench at ss_cold after it was widened.
    * - Top plate
      - lvt NMOS 4 um, body on its terminals in track
      - 2 kohm
-     - 2,130 ohm
+     - 2,238 ohm
      - crossing
    * - Output reset
      - lvt NMOS 8 um, lvt PMOS 8 um
      - 1 kohm
      - 976 ohm
-     - ron, ss_cold
+     - crossing
 
 The top-plate switch exceeds its target at the end of its range. Its row,
 top_plate_settling, holds at every corner.
@@ -302,10 +301,10 @@ because the Cc2 path injects their noise at the output, so a larger Cc2
 gains little more.
 
 The noise_estimate row holds the estimate at 125 C and at both supply ends
-at every corner. With the extracted ota it is 202.8 uV at ss_hot and
-219.1 uV at ff_hot (CI run, at the corners' own supplies). On the schematic
-it is 206.8 to 224.2 uV over every process and both supply ends, worst at
-ff and 1.89 V. The specification's noise row is judged on the model, which
+at every corner. With the extracted ota it is 201.3 to 219.1 uV over every
+corner and both supply ends, worst at ff and 1.89 V (CI run). On the
+schematic, before the layout went in, it was 206.8 to 224.2 uV. The
+specification's noise row is judged on the model, which
 is not built yet.
 
 6. Offset over mismatch
@@ -315,9 +314,7 @@ The output offset comes from the step_offset bench, which settles two
 300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled
 errors. The hold error less that offset is the row hold_error_nooffset. The
 figures below come from the eight fixed-seed mismatch samples of each
-corner, in single runs of the step_offset bench (signoff sim) of this
-revision, with the ota extracted at ss_cold and ff_hot and on the schematic
-at tt.
+corner in the CI run of this revision, with the ota extracted.
 
 .. list-table::
    :header-rows: 1
@@ -329,10 +326,10 @@ at tt.
      - Range (mV)
      - hold_error_nooffset worst (% FS)
    * - tt
-     - -0.53
-     - 2.00
-     - -4.29 to +0.96
-     - 0.0089
+     - -0.18
+     - 2.35
+     - -4.21 to +2.65
+     - 0.0091
    * - ss_cold
      - -0.18
      - 2.35
@@ -344,7 +341,7 @@ at tt.
      - -4.13 to +2.68
      - 0.0156
 
-The offset is not trimmed. It is about 2 to 2.4 mV rms (0.2 % FS) and is not
+The offset is not trimmed. It is about 2.4 mV rms (0.2 % FS) and is not
 part of the hold_error row, which runs without mismatch. The same seeds give
 nearly the same offsets at every corner, because the mismatch comes from the
 same devices.
@@ -412,12 +409,12 @@ below.
    * - Wiring capacitance (ota.wiring_fF)
      - 3,770 fF
    * - ota_dc_gain, five corners
-     - 75.6 (ff_hot) to 83.3 dB (ss_cold), 20 uA bench bias
+     - 75.5 (ff_hot) to 83.3 dB (ss_cold), 20 uA bench bias, CI run
 
 Magic's extraction gives one transistor per drawn finger, so the extracted
-ota has far more devices than the schematic's instances, and each
-whole-circuit transient takes about 8 times the CPU time of the
-schematic.
+ota has 963 transistors against the schematic's 51, and each
+whole-circuit transient takes about 11 times the CPU time of the schematic
+(step at tt, 400 against 37 CPU seconds, CI run).
 
 8. Performance
 --------------
@@ -469,23 +466,35 @@ leaves out.
      - 0.0095
      - 0.0146
    * - Error at 10 ns (%FS), step
-     - 0.0834
-     - 1.55
-     - 0.414
+     - 0.0833
+     - 1.54
+     - 0.413
      - 0.0104
      - 0.0227
    * - Error at 14 ns (%FS), step
      - 0.00929
-     - 0.153
-     - 0.0189
-     - 0.00758
+     - 0.152
+     - 0.0188
+     - 0.00757
      - 0.0122
    * - Switch stress (V), step
-     - 1.8524
+     - 1.8523
      - 1.7618
      - 1.7668
      - 1.9405
      - 1.9325
+   * - Reset residue (mV), step
+     - 0.00221
+     - 0.0684
+     - 0.0568
+     - 0.000458
+     - 0.00202
+   * - Output CM error in the judged holds (mV), step
+     - 30.6
+     - 41.6
+     - 50.3
+     - 26.0
+     - 15.1
    * - Output CM in settled holds (V), hold_loop
      - 0.894
      - 0.894
@@ -498,10 +507,21 @@ leaves out.
      - 147
      - 159
      - 219
+   * - CM loop margin, worse loop (deg), cm_loop
+     - 60.6
+     - 62.9
+     - 55.1
+     - 59.5
+     - 65.0
+   * - Output CM error after a 0.3 V kick (mV), cm_kick
+     - 9.6
+     - 16.2
+     - 12.7
+     - 3.7
+     - 5.0
 
 At tt the whole circuit takes 7.65 mW, and the SFDR of a 64-sample record
-near Nyquist is 93.3 dBc (sign-off run on the schematic, before the layout
-went in).
+near Nyquist is 89.7 dBc with a fundamental of 0.5993 V (CI run).
 
 9. Changes from the 0.15 um, 1.35 V design
 ------------------------------------------
@@ -565,4 +585,4 @@ The hold noise meets its limit only as an estimate from .noise on the
 schematic's and the extraction's devices. The model that carries the
 specification's noise row is not built yet.
 
-The output offset (about 2 to 2.4 mV rms) is not trimmed.
+The output offset (about 2.4 mV rms) is not trimmed.

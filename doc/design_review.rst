@@ -21,12 +21,11 @@ reviewer who had no part in them, with runs on a copy of the project (RV).
 The table below keeps every finding with its severity, the fix or the reason
 for none, the test or run that covers it and the result of that run.
 
-Results name the run that made them. "CI run" is the sign-off of this
-revision's CI job on a clean clone, with the ota extracted from its layout
-and the other blocks on the schematic with estimated wire loads. The AC
-benches, step at every corner and four of the eight rej_vdd samples had
-finished when these figures were taken. "signoff sim" is a single bench run
-of this revision, with the ota extracted. "Schematic" is a sign-off run of
+Results name the run that made them. "CI run" is the whole sign-off of
+this revision's CI job (``.ci/run``) on a clean clone, with the ota
+extracted from its layout and the other blocks on the schematic with
+estimated wire loads. "signoff sim" is a single bench run of this revision,
+with the ota extracted. "Schematic" is a sign-off run of
 the same circuits with the ota on the schematic with estimated wire loads,
 before the layout went in. "Crossing" is ``make crossings`` (Ocosh
 crossings). "step, tt" is the step bench of ``signoff/ocosh.toml`` at the tt
@@ -55,9 +54,9 @@ The findings are listed below, most severe first within each group.
        outputs have a continuous-time CM loop of their own inside the ota.
      - cm_loop checks the sign of each CM loop at 1 kHz before it prints the
        worse margin: both loops negative at every corner, worse margin
-       55.1 deg at ss_cold (signoff sim). cm_kick throws the output CM at
-       least 0.3 V up and down: within 12.6 (ss_cold, schematic) mV of VCM 18 ns later at
-       every corner (row cm_recovery).
+       55.1 deg at ss_cold (CI run). cm_kick throws the output CM
+       at least 0.3 V up and down: within 16.2 mV of VCM 18 ns later
+       at every corner, worst at ss_hot (row cm_recovery, CI run).
    * - DR-2
      - blocker
      - With Cs_p's top plate on the ota's INP the hold loop gain is +beta A0
@@ -66,7 +65,8 @@ The findings are listed below, most severe first within each group.
        the input that inverts its own output (TPP on the ota's INN).
      - ota_ol prints the INP-to-OUTP phase at low frequency: -0.17 to -0.49 deg at
        every corner. hold_loop checks the sign before the margin: negative at
-       every corner, margin 81.6 (ff_hot) to 87.0 (ss_hot) deg. step, tt: 0.0081 % FS.
+       every corner, margin 81.6 (ff_hot) to 87.0 (ss_hot) deg.
+       step, tt: 0.0081 % FS (CI run).
    * - DR-3
      - blocker
      - The noise budget left out the feedback factor on kT/C, the second
@@ -76,7 +76,10 @@ The findings are listed below, most severe first within each group.
        .noise run of the hold configuration, with the first stage scaled
        with it (R3-2).
      - Row noise_estimate (hold_loop at 125 C, both supply ends): worst
-       219.1 uV at ff_hot (CI run); over every process and both supply ends at 125 C the schematic gives 206.8 to 224.2 uV, the hold-phase .noise from 1 MHz
+       219.1 uV at ff_hot, 1.89 V (201.3 uV at best, CI run);
+       over every process and both supply ends at 125 C the schematic gave
+       206.8 to 224.2 uV before the layout went in, the hold-phase .noise
+       from 1 MHz
        plus the sampled 2kT/(beta Cs). The model's noise row is pending
        with the model.
    * - DR-4
@@ -85,9 +88,9 @@ The findings are listed below, most severe first within each group.
        closed-loop pole that carries most of the step.
      - The N-side cascode is wide and at gm/ID 21 so the zero sits near
        3 beta*fu. The model will carry the zero.
-     - step prints the error at 10, 14 and 18 ns: worst 1.55 % FS at
-       10 ns, 0.153 % FS at 14 ns and 0.021 % FS at 18 ns (sign-off
-       run). The zero itself is no longer printed (RV-5). model_agreement is
+     - step prints the error at 10, 14 and 18 ns: worst 1.54 % FS at
+       10 ns, 0.152 % FS at 14 ns and 0.0208 % FS from 18 ns
+       (ss_hot, CI run). The zero itself is no longer printed (RV-5). model_agreement is
        pending with the model.
    * - DR-5
      - major
@@ -98,7 +101,7 @@ The findings are listed below, most severe first within each group.
        a cascode gated at VDD.
      - step reads each bootsw device's own vgs, vds and vbs, so all six
        pairs follow from the device as connected, and names the worst:
-       1.9405 V at ff_cold (CI run) (XMGATE drain to gate). The
+       1.9405 V at ff_cold (XMGATE drain to gate, CI run). The
        planted fault that moves the discharge cascode's body to VSS fails
        switch_stress at every corner (faults check of the schematic sign-off
        run, 2.71 to 2.84 V).
@@ -109,13 +112,12 @@ The findings are listed below, most severe first within each group.
      - Top-plate, flip, reset, first-stage reset and CMFB switches are lvt
        devices with their bodies tied to their sources, sized at ss_cold.
      - step prints the top plate's distance from VCM at the P1E edge: at
-       most 0.170 mV (row top_plate_settling). The crossing sweep of
-       Ron at ss_cold and 1.71 V (crossing run of the first cut, whose
-       switch devices are unchanged): flip gate
-       187 ohm, top plate 2,130 ohm, output reset 1,560
-       ohm at worst over their signal ranges. The top-plate and reset
-       switches exceed their sizing targets of 2 and 1 kohm at the ends of
-       their ranges, while top_plate_settling and reset_residue hold.
+       most 0.171 mV (row top_plate_settling, CI run). The crossing sweep
+       of Ron at ss_cold and 1.71 V (Ocosh crossings, section 5): flip gate
+       187 ohm, top plate 2,238 ohm, output reset 976 ohm at worst
+       over their signal ranges. The output reset, now 8 um, meets its
+       1 kohm target. The top-plate switch exceeds its 2 kohm target at the
+       ends of its range, while top_plate_settling holds.
    * - DR-7
      - major
      - The SC CMFB had no defined charge at power-up or in AC benches.
@@ -123,9 +125,11 @@ The findings are listed below, most severe first within each group.
        parked. AC benches close each CM loop at DC through 1 GH and print
        the output CM.
      - The AC benches take the output CM from settled holds of the clocked
-       whole circuit (R3-8): out_cm_op 0.892 to 0.898 V at every corner.
+       whole circuit (R3-8): out_cm_op 0.892 to 0.898 V at every
+       corner (CI run).
        powerup prints the output CM error at the judged sample: at most
-       8.6 (schematic) mV, with a hold error of at most 0.0136 % FS. PARK falls
+       8.8 mV (ss_cold), with a hold error of at most
+       0.0142 % FS (CI run). PARK falls
        with PD while the amplifier bias is still settling (Ocosh design
        failures, section 7). The power-up sequencer will hold PARK and is
        not built yet (R3-3).
@@ -137,11 +141,13 @@ The findings are listed below, most severe first within each group.
        prints CPU seconds per simulated microsecond of every run.
      - The CI job prints CPU seconds per simulated microsecond of every
        run. With the extracted ota in every bench the whole-circuit
-       transients cost about 8 times the schematic's CPU time (step at tt,
-       302 against 37 CPU seconds; a rej_vdd sample, 610 CPU seconds), so a
-       whole sign-off is estimated at about 80 minutes on 8 cores, over the
-       30-minute aim (pending entry ci-time). step_offset and cm_kick run at
-       a 100 ps step limit to save time.
+       transients cost about 11 times the schematic's CPU time (step at tt,
+       400 against 37 CPU seconds), and each AC bench also runs 20
+       clocked holds of the whole circuit (R3-8). step_offset and cm_kick
+       run at a 100 ps step limit, and the settled-CM, power-up and
+       rejection transients at 0.5 ns, each checked against a finer run at
+       tt. The whole CI job took 55 minutes on 8 cores (CI run), over
+       the 30-minute aim (pending entry ci-time).
    * - R2-1
      - major
      - The output reset cannot reset a two-stage amplifier. The first-stage
@@ -151,9 +157,9 @@ The findings are listed below, most severe first within each group.
        in track (new ota port P1E). A mismatch row of the project's own
        judges the hold error less the settled offset.
      - step prints the differential output at the P1E falling edge: at most
-       0.773 mV (ss_hot, row reset_residue). The mismatch
-       row hold_error_nooffset: at most 0.0156 (ff_hot, signoff sim) % FS over 8 samples
-       at each of tt, ss_cold and ff_hot.
+       0.068 mV (ss_hot, row reset_residue, CI run). The mismatch row
+       hold_error_nooffset: at most 0.0156 % FS (ff_hot sample 8, CI run) over
+       8 samples at each of tt, ss_cold and ff_hot.
    * - R2-2
      - major
      - RDY can rise about 1 us before the only judged start-up sample, so a
@@ -170,9 +176,11 @@ The findings are listed below, most severe first within each group.
        at ss_hot, because the second stage turns its resistance into a
        Miller capacitance on the outputs (Ocosh design failures, section 8).
      - step prints the differential output at the P1E falling edge at every
-       corner: at most 0.773 mV (ss_hot, row
-       reset_residue). The switch is now 96 um wide, because Cc2 at 6 pF
-       multiplies its residue four times more.
+       corner: at most 0.068 mV (ss_hot, row reset_residue, CI run).
+       The switch is now 96 um wide, because Cc2 at 6 pF multiplies its
+       residue four times more. The output reset was widened from 5 to
+       8 um for a residue of 1.57 mV at ss with low passives, -40 C
+       (Ocosh design failures, section 25), which is now 0.10 mV.
    * - CR-2
      - major
      - An offset estimated at 24.5 ns, inside the judged window, hides a
@@ -183,13 +191,15 @@ The findings are listed below, most severe first within each group.
        The judged window is compared against that offset.
      - step_offset prints how far the settled error moves over the last 100
        ns of each long hold: at most 1.9 uV. Row hold_error_nooffset:
-       0.0156 (ff_hot, signoff sim) % FS.
+       0.0156 % FS (ff_hot sample 8, CI run).
    * - CR-3
      - blocker
      - With the amplifier at 246 uV the hold noise at 125 C is about 274 uV
        against 250 uV. The amplifier share must fall to about 218 uV.
      - Fixed under R3-2.
-     - Row noise_estimate: worst 219.1 uV at ff_hot (CI run); over every process and both supply ends at 125 C the schematic gives 206.8 to 224.2 uV.
+     - Row noise_estimate: worst 219.1 uV at ff_hot, 1.89 V (CI run).
+       On the schematic, before the layout went in, every process and both
+       supply ends at 125 C gave 206.8 to 224.2 uV.
    * - CR-4
      - major
      - At ss_cold the second-stage tail sink sits on its knee (S2 at 0.11
@@ -198,8 +208,8 @@ The findings are listed below, most severe first within each group.
      - The second stage was rebiased with S2 near 0.26 V at tt: XM21 keeps
        at least 127 mV past Vdsat at the five corners (S2 0.205 V at
        ss_cold, schematic operating points).
-     - cm_kick: within 12.6 (ss_cold, schematic) mV of VCM 18 ns after a kick of at
-       least 0.3 V at every corner (row cm_recovery).
+     - cm_kick: within 16.2 mV of VCM 18 ns after a kick of at least
+       0.3 V at every corner, worst at ss_hot (row cm_recovery, CI run).
    * - CR-5
      - major
      - At ss_cold the headroom stack around the first-stage output does not
@@ -217,8 +227,8 @@ The findings are listed below, most severe first within each group.
      - The output reset and the first-stage reset keep the hold step to 0.3
        V per side. With Cc2 at 6 pF the first stage slews at about 140 V/us
        (0.83 mA), about 2.2 ns for 0.3 V, inside the window.
-     - step's error at 10, 14 and 18 ns: worst 1.55 %, 0.153 % and
-       0.021 % FS (CI run).
+     - step's error at 10, 14 and 18 ns: worst 1.54 %, 0.152 % and
+       0.0208 % FS (CI run).
    * - R3-1
      - blocker
      - At ff, 1.89 V, 125 C with low passives the amplifier lost its
@@ -234,9 +244,9 @@ The findings are listed below, most severe first within each group.
        first-stage CM sense half drains to VSS, the tail copy is cascoded
        instead of resistor-shifted, and every other drop was sized for the
        highest current.
-     - Every row at ff_hot, CI run unless marked: dc_gain 75.5 dB,
+     - Every row at ff_hot (CI run): dc_gain 75.5 dB,
        phase_margin 81.6 deg, hold_error 0.0146 % FS,
-       cm_phase_margin 65.2 (schematic) deg, out_cm_op 0.898 V.
+       cm_phase_margin 65.0 deg, out_cm_op 0.898 V.
    * - R3-2
      - blocker
      - The hold noise at 125 C was 267 to 316 uV against 250 uV. The
@@ -249,7 +259,9 @@ The findings are listed below, most severe first within each group.
        (Ocosh circuit design, section 5). The first stage was scaled 2.5
        times with Cc2 at 6 pF a side.
      - Row noise_estimate (hold_loop, 125 C, 1.71 and 1.89 V, every
-       corner): worst 219.1 uV at ff_hot (CI run); over every process and both supply ends at 125 C the schematic gives 206.8 to 224.2 uV. The model's noise
+       corner): worst 219.1 uV at ff_hot, 1.89 V (CI run). On the
+       schematic, before the layout went in, every process and both supply
+       ends at 125 C gave 206.8 to 224.2 uV. The model's noise
        row is pending with the model.
    * - R3-3
      - major
@@ -265,7 +277,7 @@ The findings are listed below, most severe first within each group.
        offset-free row ran at tt only.
      - hold_error_nooffset runs at tt, ss_cold and ff_hot, 8 samples each,
        and step_offset prints the offset it removes.
-     - hold_error_nooffset: worst 0.0156 % FS (ff_hot, signoff sim). Offset
+     - hold_error_nooffset: worst 0.0156 % FS (ff_hot sample 8, CI run). Offset
        mean and standard deviation in Ocosh circuit design, section 6.
    * - R3-5
      - major
@@ -274,7 +286,8 @@ The findings are listed below, most severe first within each group.
      - The bias no longer rises with low passives. The extracted ota is in
        every bench.
      - dc_gain, extracted: worst 75.5 dB at ff_hot (CI run). Crossings:
-       worst 70.9 dB at ff, 1.71 V, 125 C (the runs at ss with low passives and 125 C did not finish) dB.
+       worst 70.9 dB at ff, 1.71 V, 125 C and 71.0 dB at ss with low
+       passives, 125 C.
    * - R3-6
      - minor
      - switch_stress was 1.944 V at ff_cold, 6 mV inside the rating.
@@ -315,8 +328,8 @@ The findings are listed below, most severe first within each group.
        1.2 mV plus the track loss of the input network (1.57 mV at
        9.69 MHz through 1.19 kohm and 1 pF) from 0.6 V.
      - tests/test_spectrum.py: a clean record at a twentieth of full scale
-       and a flat record both fail. sfdr: fundamental
-       0.59945 V at tt on the schematic before the resize (0.55 mV off 0.6 V) V.
+       and a flat record both fail. sfdr: fundamental 0.5993 V at tt
+       (0.70 mV off 0.6 V), sfdr 89.7 dBc (CI run).
    * - R3-10
      - minor
      - Bias and tail devices short of their 50 mV past Vdsat, IBIAS 27.5 uA
@@ -371,4 +384,4 @@ The findings are listed below, most severe first within each group.
        (f180_over_ugf) instead, and step prints the error at 10 and 14 ns.
        The model is to carry the zero.
      - f180_over_ugf: 6.1 at worst (CI run). step err_14ns_pct worst
-       0.153 % FS.
+       0.152 % FS (CI run).

@@ -53,43 +53,40 @@ from the GDS that `make layout` writes).
 
 The table below gives every row of the specification and the project's own rows with the
 worst value over the corners and conditions that the row names, its margin to the limit and
-the run that made it. "CI run" is the sign-off of this revision's CI job on a clean clone, in
-which the ota is the extracted layout (capacitance only) and every other block is the
-schematic with estimated wire loads. That run was stopped after the AC benches, step at every
-corner and four rej_vdd samples had finished, so the rows it had not reached are given from
-a single bench run of this revision (`signoff sim`, ota extracted) or from the whole
-sign-off run of the same circuits with the ota on the schematic, before the layout went in.
+the run that made it. "CI run" is the whole sign-off of this revision's CI job (`.ci/run`)
+on a clean clone, in which the ota is the extracted layout (capacitance only) and every other
+block is the schematic with estimated wire loads.
 
 | Row | Limit | Worst value | At | Margin | Source and run |
 |---|---|---|---|---|---|
-| dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run |
-| phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run |
-| hold_error | <= 0.1 %FS | 0.0208 %FS | ss_hot | 0.079 %FS | extracted ota, step, CI run |
-| hold_error_tt | <= 0.1 %FS | 0.0081 %FS | tt | 0.092 %FS | extracted ota, step, CI run |
-| sfdr | >= 60 dBc | 93.3 dBc | tt | 33.3 dBc | schematic, sfdr, signoff run on the schematic |
-| rej_vdd | >= 36 dB | 60.7 dB | tt, samples 1 to 4 of 8 | 24.7 dB | extracted ota, rej_vdd, CI run (4 samples finished); 66.3 dB over 8 samples on the schematic |
-| rej_gnd | >= 36 dB | 66.3 dB | tt, 8 samples | 30.3 dB | schematic, rej_gnd, signoff run on the schematic |
+| dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run, 5 runs |
+| phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run, 5 runs |
+| hold_error | <= 0.1 %FS | 0.0208 %FS | ss_hot | 0.0792 %FS | extracted ota, step, CI run, 5 runs |
+| hold_error_tt | <= 0.1 %FS | 0.0081 %FS | tt | 0.0919 %FS | extracted ota, step, CI run |
+| sfdr | >= 60 dBc | 89.7 dBc | tt | 29.7 dBc | extracted ota, sfdr, CI run |
+| rej_vdd | >= 36 dB | 59.3 dB | tt, sample 1 of 8 | 23.3 dB | extracted ota, rej_vdd, CI run, 8 runs |
+| rej_gnd | >= 36 dB | 64.9 dB | tt, sample 8 of 8 | 28.9 dB | extracted ota, rej_gnd, CI run, 8 runs |
 | noise | <= 250 uV | not measured | | | pending with the model; the estimate is the own row noise_estimate |
-| power | <= 12 mW | 7.65 mW | tt | 4.35 mW | schematic, sfdr, signoff run on the schematic |
+| power | <= 12 mW | 7.65 mW | tt | 4.35 mW | extracted ota, sfdr, CI run |
 | model_agreement | <= 0.03 %FS | not measured | | | pending with the model |
-| switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 9.5 mV | extracted ota, step, CI run |
-| cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota, cm_loop, signoff sim (first-stage loop on the schematic core) |
-| startup | <= 0.1 %FS | 0.0136 %FS | ff_hot, tramp 1 us | 0.086 %FS | schematic, powerup, signoff run on the schematic |
+| switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 0.0095 V | extracted ota, step, CI run, 5 runs |
+| cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota (first-stage loop on the schematic core), cm_loop, CI run, 5 runs |
+| startup | <= 0.1 %FS | 0.0142 %FS | ff_hot, tramp 1 us | 0.0858 %FS | extracted ota, powerup, CI run, 10 runs |
 | logic_bench, logic_checks, logic_reset | | not measured | | | pending with the power-up sequencer |
 | flow_violations, flow_setup, flow_hold | | not measured | | | pending with the power-up sequencer |
 | sfdr_model (stretch) | >= 66 dBc | not measured | | | pending with the model |
-| rej_vdd_45m (stretch) | >= 30 dB | 46.9 dB | tt, 8 samples | 16.9 dB | schematic, rej_vdd, signoff run on the schematic |
-| rej_gnd_45m (stretch) | >= 30 dB | 64.3 dB | tt, 8 samples | 34.3 dB | schematic, rej_gnd, signoff run on the schematic |
-| hold_error_nooffset (own) | <= 0.1 %FS | 0.0156 %FS | ff_hot, 8 samples | 0.084 %FS | extracted ota, step_offset, signoff sim; tt 0.0089 %FS on the schematic |
-| cm_recovery (own) | <= 30 mV | 12.6 mV | ss_cold | 17.4 mV | schematic, cm_kick, signoff sim |
-| reset_residue (own) | <= 1.2 mV | 0.773 mV | ss_hot | 0.43 mV | extracted ota, step, CI run |
-| top_plate_settling (own) | <= 0.3 mV | 0.170 mV | tt | 0.13 mV | extracted ota, step, CI run |
-| noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot (125 C, 1.89 V) | 30.9 uV | extracted ota, hold_loop, CI run; 224.2 uV at ff, 125 C on the schematic |
-| out_cm_op (own) | 0.87 to 0.93 V | 0.8922 V | ss_cold | 22 mV | extracted ota, hold_loop, CI run |
+| rej_vdd_45m (stretch) | >= 30 dB | 46.2 dB | tt, sample 5 of 8 | 16.2 dB | extracted ota, rej_vdd, CI run, 8 runs |
+| rej_gnd_45m (stretch) | >= 30 dB | 64.1 dB | tt, sample 6 of 8 | 34.1 dB | extracted ota, rej_gnd, CI run, 8 runs |
+| hold_error_nooffset (own) | <= 0.1 %FS | 0.0156 %FS | ff_hot, sample 8 of 8 | 0.0844 %FS | extracted ota, step_offset, CI run, 24 runs |
+| cm_recovery (own) | <= 30 mV | 16.2 mV | ss_hot | 13.8 mV | extracted ota, cm_kick, CI run, 5 runs |
+| reset_residue (own) | <= 1.2 mV | 0.068 mV | ss_hot | 1.132 mV | extracted ota, step, CI run, 5 runs |
+| top_plate_settling (own) | <= 0.3 mV | 0.171 mV | tt | 0.129 mV | extracted ota, step, CI run, 5 runs |
+| noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot, 125 C, 1.89 V | 30.9 uV | extracted ota, hold_loop, CI run, 10 runs |
+| out_cm_op (own) | 0.87 to 0.93 V | 0.8923 V | ss_cold | 0.0223 V | extracted ota, hold_loop, CI run, 5 runs |
 
 The rows that are not measured yet, the parts not built yet and the findings still open are
 listed in `signoff/pending`, which CI prints. The drawn ota is also signed off alone in
-`signoff/ota.toml`: its DRC (KLayout and Magic), LVS (netgen) and extraction pass, and the row ota_dc_gain reads 75.6 dB at worst (ff_hot, 20 uA bench bias) against 66 dB. The cell is 175 by 203 um (35,601 um2) with 3,770 fF of wiring capacitance. These come from a run of `signoff run signoff/ota.toml` on this layout.
+`signoff/ota.toml`: its DRC (KLayout and Magic), LVS (netgen) and extraction pass, and the row ota_dc_gain reads 75.5 dB at worst (ff_hot, 20 uA bench bias) against 66 dB. The cell is 175 by 203 um (35,601 um2) with 3,770 fF of wiring capacitance. These come from the same CI run.
 
 ## 3. Set-up and use
 
@@ -105,7 +102,8 @@ make test
 `make test` runs the pytest tests of the project's own measurements, builds the ota layout
 (`make layout`), runs `signoff run` on `signoff/ocosh.toml` (the whole circuit at every
 corner) and on `signoff/ota.toml` (the drawn ota: DRC, LVS, extraction and its own row), and
-prints `signoff/pending`. `make char` remakes the sizing tables in `char/tables`, and
+prints `signoff/pending`. The CI job took 55 minutes on 8 cores (CI run), over its 30-minute
+aim (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
 `make crossings` reruns the crossing benches outside CI and rewrites `doc/crossings.rst`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/ocosh.toml BENCH --corner tt`.
