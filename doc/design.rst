@@ -144,7 +144,8 @@ outputs then decay with the reset's resistance against the second stage's
 Miller load, with a time constant of about 0.33 ns + 13.7 ns um / W, so the
 difference left when P1E falls shrinks exponentially with the width. At ss
 with low passives, -40 C and 1.71 V, 5 um left 1.57 mV and 8 um leaves
-0.10 mV (Ocosh design failures, section 25).
+0.10 mV (step, extracted ota, make crossings; Ocosh design failures,
+section 25).
 
 3. Sampling network
 -------------------
@@ -414,7 +415,8 @@ below.
 Magic's extraction gives one transistor per drawn finger, so the extracted
 ota has 963 transistors against the schematic's 51, and each
 whole-circuit transient takes about 11 times the CPU time of the schematic
-(step at tt, 400 against 37 CPU seconds, CI run).
+(step at tt, 400 CPU seconds in the CI run against 37 on the schematic
+before the layout went in).
 
 8. Performance
 --------------

@@ -142,7 +142,8 @@ The findings are listed below, most severe first within each group.
      - The CI job prints CPU seconds per simulated microsecond of every
        run. With the extracted ota in every bench the whole-circuit
        transients cost about 11 times the schematic's CPU time (step at tt,
-       400 against 37 CPU seconds), and each AC bench also runs 20
+       400 CPU seconds extracted in the CI run, 37 on the schematic before
+       the layout went in), and each AC bench also runs 20
        clocked holds of the whole circuit (R3-8). step_offset and cm_kick
        run at a 100 ps step limit, and the settled-CM, power-up and
        rejection transients at 0.5 ns, each checked against a finer run at

@@ -249,8 +249,8 @@ took 5 degrees from the first-stage CM loop at ss_cold (55.1 to 50.1) and
 The AC benches were the largest share left, because each runs 20 clocked
 holds of the whole circuit beside its own circuit before its analyses. That
 transient, the power-up transient and the rejection transients now run with
-a 0.5 ns step limit instead of 0.1 ns. Against 0.1 ns runs at tt the settled
-output CM moved by 0.03 mV, the power-up hold error by 2e-4 % FS and rej_db
+a 0.5 ns step limit instead of 0.1 ns. Against 0.1 ns runs at tt (single
+runs of each deck with the extracted ota) the settled output CM moved by 0.03 mV, the power-up hold error by 2e-4 % FS and rej_db
 by 0.3 dB, and each took 35 to 40 % of its former time. Solving both
 circuits of an AC bench apart, with an ``.if`` on a stage parameter, failed
 at load, because ngspice then evaluates the kit's parameter files in order
@@ -286,3 +286,16 @@ the top-plate settling 0.0345 to 0.171 mV and the switch stress 1.762 to
 1.941 V, each within 1 % of its earlier figure where one is recorded. The
 reset's worst resistance at ss_cold over 0.6 to 1.2 V is 976 ohm (ron bench),
 against 1,560 ohm before.
+
+26. Crossing table mixing in the noise row's runs
+-------------------------------------------------
+
+The crossing table read every log in a bench's run folder and kept the last
+figure of each name. hold_loop also runs at the noise_estimate row's own
+conditions (125 C at both supply ends), and those logs sort after the
+crossing's own, so the table's hold_loop figures at the cold crossings came
+from the 125 C runs (phase margin 87.5 deg at slow_cold against 86.7 deg at
+its own -40 C). crossings.py now takes the figures from the crossing's own
+run, the one with the fewest conditions in its folder name, and the table
+was rewritten from the same runs (make crossings, extracted ota). The rows
+judged at the 125 C runs are still listed in the table of rows.
