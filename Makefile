@@ -6,8 +6,9 @@ CONFIGS := signoff/ocosh.toml signoff/ota.toml
 PYTHON  := python3
 MAINOUT := build/main
 JOBS    ?= 8
+LOGIC   := build/logic
 
-.PHONY: deps main test pytest signoff-run char layout crossings
+.PHONY: deps main test pytest signoff-run char layout crossings logic-bench flow ctrl-spice
 
 # ---- Python packages ----
 deps:
@@ -43,3 +44,34 @@ char:
 # ---- ota layout ----
 layout: deps
 	$(PYTHON) layout/ota.py build/gds/ota.gds
+
+# ---- power-up sequencer ----
+# The figures are printed whatever they are, so a failing bench still exits 0;
+# a missing simulator, a compile error or a missing figure stops make.
+logic-bench:
+	@command -v iverilog > /dev/null && command -v vvp > /dev/null \
+	  || { echo "logic-bench: iverilog or vvp not found" >&2; exit 1; }
+	@mkdir -p $(LOGIC)
+	@iverilog -g2012 -Wall -o $(LOGIC)/ctrl_tb.vvp rtl/ctrl.sv benches/ctrl_tb.sv
+	@iverilog -g2012 -Wall -o $(LOGIC)/ctrl_reset_tb.vvp rtl/ctrl.sv benches/ctrl_reset_tb.sv
+	@vvp -n $(LOGIC)/ctrl_tb.vvp > $(LOGIC)/ctrl_tb.log
+	@vvp -n $(LOGIC)/ctrl_reset_tb.vvp > $(LOGIC)/ctrl_reset_tb.log
+	@for figure in failures checks; do \
+	  grep -E "^$$figure = [0-9]+$$" $(LOGIC)/ctrl_tb.log \
+	    || { echo "logic-bench: no $$figure in $(LOGIC)/ctrl_tb.log" >&2; exit 1; }; \
+	done
+	@grep -E "^reset_unknowns = [0-9]+$$" $(LOGIC)/ctrl_reset_tb.log \
+	  || { echo "logic-bench: no reset_unknowns in $(LOGIC)/ctrl_reset_tb.log" >&2; exit 1; }
+
+flow:
+	flow/run.sh
+
+# The gate netlist is the flow's own synthesis, so the flow runs first.
+SYNTH := build/flow/results/sky130hd/ctrl/base/1_2_yosys.v
+
+ctrl-spice: $(SYNTH)
+	$(PYTHON) tools/ctrl_spice.py $(SYNTH) netlist/ctrl.spice \
+	  --source "the stock flow's synthesis of rtl/ctrl.sv (sky130hd, 1_2_yosys.v)"
+
+$(SYNTH): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc
+	flow/run.sh
