@@ -27,7 +27,9 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations simulate the drawn ota, so its GDS is built first.
-signoff-run: layout
+# signoff compares netlist/ctrl.spice with the flow's own before any bench
+# runs, so the flow's copy is built first too.
+signoff-run: layout build/flow/ctrl.spice
 	status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
@@ -66,12 +68,11 @@ logic-bench:
 flow:
 	flow/run.sh
 
-# The gate netlist is the flow's own synthesis, so the flow runs first.
-SYNTH := build/flow/results/sky130hd/ctrl/base/1_2_yosys.v
+# The gate netlist is the flow's own synthesis, typed out by flow/run.sh.
+FLOW_SPICE := build/flow/ctrl.spice
 
-ctrl-spice: $(SYNTH)
-	$(PYTHON) tools/ctrl_spice.py $(SYNTH) netlist/ctrl.spice \
-	  --source "the stock flow's synthesis of rtl/ctrl.sv (sky130hd, 1_2_yosys.v)"
+ctrl-spice: $(FLOW_SPICE)
+	cp $(FLOW_SPICE) netlist/ctrl.spice
 
-$(SYNTH): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc
+$(FLOW_SPICE): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/run.sh tools/ctrl_spice.py
 	flow/run.sh

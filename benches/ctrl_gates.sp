@@ -7,9 +7,9 @@ Ocosh ctrl gate netlist on transistors, PD release to EN_BIAS, RUN and RDY
 * Timing
 * ============================================================================
 * VDD ramps in tramp with PD high, which clears every register. CLK starts
-* after the ramp and rises through 50 % at tclk + k * period. PD falls a
-* quarter period before the rising edge that follows trelease, so each count
-* below is the number of rising edges from PD falling to an output rising.
+* after the ramp and rises through 50 % at tclk + k * period. PD falls at
+* trelease, a quarter period before a rising edge, so each count below is the
+* number of rising edges from PD falling to an output rising.
 .param period   = 50n  edge = 125p  tramp = 200n
 .param tclk     = {tramp + period}
 .param trelease = {tclk + 4*period - period/4}
@@ -71,12 +71,16 @@ if rdy_max > parked_max_v
 end
 
 if (t_pd > 0) & (t_en > t_pd) & (t_run > t_en) & (t_rdy > t_run) & (en_max >= 0) & (run_max >= 0) & (rdy_max >= 0)
-  let pd_en_cycles  = ceil((t_en - t_pd)/period)
-  let pd_run_cycles = ceil((t_run - t_pd)/period)
-  let pd_rdy_cycles = ceil((t_rdy - t_pd)/period)
+  let pd_en_cycles   = ceil((t_en - t_pd)/period)
+  let pd_run_cycles  = ceil((t_run - t_pd)/period)
+  let pd_rdy_cycles  = ceil((t_rdy - t_pd)/period)
+  let en_run_cycles  = pd_run_cycles - pd_en_cycles
+  let run_rdy_cycles = pd_rdy_cycles - pd_run_cycles
   echo "pd_en_cycles = $&pd_en_cycles"
   echo "pd_run_cycles = $&pd_run_cycles"
   echo "pd_rdy_cycles = $&pd_rdy_cycles"
+  echo "en_run_cycles = $&en_run_cycles"
+  echo "run_rdy_cycles = $&run_rdy_cycles"
   echo "parked_max_v = $&parked_max_v"
 else
   echo "ctrl_gates: an output edge could not be measured"

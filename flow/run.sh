@@ -42,6 +42,11 @@ for corner in slow fast; do
   fi
 done
 
+# ---- gate netlist as SPICE ----
+# netlist/ctrl.spice is committed from this file (make ctrl-spice).
+python3 "$root/tools/ctrl_spice.py" "$results/1_2_yosys.v" "$work/ctrl.spice" \
+  --source "the stock flow's synthesis of rtl/ctrl.sv (sky130hd, 1_2_yosys.v)"
+
 # ---- figures ----
 read_figure() {
   local value
