@@ -8,19 +8,17 @@ Ocosh output common mode kicked 0.3 V at the start of a hold
 * Timing
 * ============================================================================
 * CLK falls at t0 = 25 ns + k * 50 ns, first at 75 ns, and PD is released
-* at 30 ns. PARK falls with PD while the ota's bias nodes are still settling,
-* so the CMFB starts with a wrong charge that its refresh removes over the
-* next ten cycles. The kick source steps up 0.5 ns into the 11th hold and back
-* down 0.5 ns into the 12th, so the output CM is thrown up in one hold and
-* down in the next. The charge
-* comes in through bench capacitors on the outputs and leaves the CMFB
-* capacitors alone, so the loop sees a pure output CM error.
+* at 30 ns. ctrl raises RDY at 700 ns. The kick source steps up 0.5 ns into
+* the 19th hold (975 ns) and back down 0.5 ns into the 20th, so the output
+* CM is thrown up in one hold and down in the next. The charge comes in
+* through bench capacitors on the outputs and leaves the CMFB capacitors
+* alone, so the loop sees a pure output CM error.
 .param period   = 50n  edge = 125p
 .param trelease = 30n
-.param tkick    = {11.5*period + 0.5n}
+.param tkick    = {19.5*period + 0.5n}
 .param vkick    = 1.8
 .param ckick    = 0.7p
-.param tstop    = 650n
+.param tstop    = 1050n
 .csparam tstop  = {tstop}
 
 * ============================================================================
@@ -46,7 +44,7 @@ rinn   inns inn  50
 * ============================================================================
 * Device under test, loads and kick
 * ============================================================================
-xdut   vdd vss inp inn vcm clk pd outp outn ocosh
+xdut   vdd vss inp inn vcm clk pd outp outn rdy ocosh
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vkick  kicks 0    pulse(0 {vkick} {tkick} {edge} {edge} {period-edge} {2*period})
@@ -59,18 +57,20 @@ ckickn kick outn  {ckick}
 * ============================================================================
 .control
 set num_threads=1
-save v(clk) v(vdd) v(vcm) v(outp) v(outn)
+save v(clk) v(vdd) v(vcm) v(rdy) v(outp) v(outn)
 tran 100p $&tstop 0 100p
 let half  = mean(v(vdd))/2
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let cmabs = abs(outcm)
 let valid = 1
+let trdy  = -1
+meas tran trdy when v(rdy)=half rise=1
 
 * ---- kicked holds ----
 let start = vector(2)
 let left  = vector(2)
 let h = 0
-foreach edge 11 12
+foreach edge 19 20
   let t0 = -1
   meas tran t0 when v(clk)=half fall=$edge
   let tfrom = t0 + 0.5n
@@ -80,7 +80,7 @@ foreach edge 11 12
   let cm18 = 1e3
   meas tran peak max cmabs from=$&tfrom to=$&tto
   meas tran cm18 find outcm at=$&t18
-  if (t0 < 0) | (peak < 0) | (abs(cm18) > 10)
+  if (t0 < trdy) | (trdy < 0) | (peak < 0) | (abs(cm18) > 10)
     let valid = 0
   end
   let start[h] = peak

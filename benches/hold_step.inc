@@ -9,6 +9,7 @@
 * ============================================================================
 * Supply, reference and control
 * ============================================================================
+.csparam trelease = {trelease}
 vsup   vdd  0    {vdd}
 vgnd   vss  0    0
 vref   vcms 0    {vcm}
@@ -22,7 +23,7 @@ rinn   inns inn  50
 * ============================================================================
 * Device under test and loads
 * ============================================================================
-xdut   vdd vss inp inn vcm clk pd outp outn ocosh
+xdut   vdd vss inp inn vcm clk pd outp outn rdy ocosh
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
@@ -42,11 +43,23 @@ let t0s     = vector(holds)
 let vsamp   = vector(holds)
 let errhigh = vector(holds)
 let errlow  = vector(holds)
+
+* ---- ready ----
+* Every judged hold must begin after RDY has risen.
+let trdy = -1
+meas tran trdy when v(rdy)=half rise=1
+if trdy < 0
+  echo "hold window: RDY never rose"
+  let valid = 0
+end
+let rdy_ns = 1e9*(trdy - trelease)
+
 let h = 0
 foreach edge $judged
   let t0 = -1
   meas tran t0 when v(clk)=half fall=$edge
-  if t0 < 0
+  if (t0 < 0) | (t0 < trdy)
+    echo "hold window: CLK edge $edge does not follow RDY"
     let valid = 0
     break
   end

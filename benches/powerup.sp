@@ -9,20 +9,25 @@ Ocosh power-up from 0 V, first full-scale hold after 1.5 us
 * ============================================================================
 * VDD, VCM and PD ramp from 0 V in tramp. PD is released trelease after VDD
 * is up. CLK stays low until the first whole period after the ramp, and then
-* falls through 50 % at t0 = 25 ns + k * 50 ns. The judged hold is the first
-* whose t0 lies at least 1.5 us after VDD is up.
+* falls through 50 % half a period after each rising edge. The judged hold
+* is the first whose t0 lies at least 1.5 us after VDD is up. The run also
+* covers the first hold after RDY, which ctrl raises 14 cycles after PD falls
+* (nready holds one cycle more), so it can be judged at any clock period.
 * The edge parameter is the whole linear ramp, so 10 to 90 % takes 100 ps.
-.param period   = 50n  edge = 125p  trelease = 50n  fs = 1.2
+.param period   = 50n  edge = 125p  trelease = 50n  fs = 1.2  nready = 15
 .param tclk     = {period*ceil(tramp/period)}
-.param tjudge   = {25n + period*ceil((tramp + 1.5u - 25n)/period)}
-.param tstop    = {tjudge + 24.5n}
+.param tjudge   = {tclk + period/2 + period*ceil((tramp + 1.5u - tclk - period/2)/period)}
+.param tready   = {tramp + trelease + nready*period + period}
+.param tstop    = {max(tjudge, tready) + 24.5n}
 
-* The input toggles between -FS/2 and +FS/2 in mid-hold, 12.5 ns after each
-* t0, and reads +FS/2 in the judged hold, so the amplifier has slewed a full
+* The input toggles between -FS/2 and +FS/2 a quarter period after each t0,
+* and reads +FS/2 in the judged hold, so the amplifier has slewed a full
 * 1.2 V step since the previous hold.
-.param tup      = {tjudge - 37.5n - edge/2}
+.param tup      = {tjudge - 0.75*period - edge/2}
 .param tin      = {tup - 2*period*floor(tup/(2*period))}
 .csparam tjudge   = {tjudge}
+.csparam tpdfall  = {tramp + trelease + edge/2}
+.csparam vsupply  = {vdd}
 .csparam tstop    = {tstop}
 .csparam vcm      = {vcm}
 .csparam fs       = {fs}
@@ -49,7 +54,7 @@ rinn   inns inn 50
 * ============================================================================
 * Device under test and loads
 * ============================================================================
-xdut   vdd 0 inp inn vcm clk pd outp outn ocosh
+xdut   vdd 0 inp inn vcm clk pd outp outn rdy ocosh
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1.00 pF
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
@@ -58,7 +63,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * ============================================================================
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn)
+save v(inp) v(inn) v(outp) v(outn) v(clk) v(rdy)
 
 * A 0.5 ns step limit gives the judged hold error within 2e-4 %FS of a
 * 0.1 ns run at tt, in a third of its time.
@@ -87,6 +92,39 @@ if (sampled < 10) & (err_max >= 0) & (cm_max >= 0)
   echo "out_cm_err_mv = $&out_cm_err_mv"
 else
   echo "powerup: the judged hold could not be measured"
+end
+
+* ---- first hold after RDY ----
+* Every input level is a full-scale step from the one before, so the first
+* hold that begins after RDY rises is judged as it comes.
+let half  = vsupply/2
+let trdy  = -1
+let t0rdy = -1
+meas tran trdy when v(rdy)=half rise=1
+if trdy > 0
+  meas tran t0rdy when v(clk)=half fall=1 td=$&trdy
+end
+let rdysampled = 1e3
+let rdyerr     = -1
+let rdycm      = -1
+if t0rdy > 0
+  meas tran rdysampled find vin at=$&t0rdy
+  let tfrom = t0rdy + 18n
+  let tto   = t0rdy + 24.5n
+  let rdyheld = abs(v(outp) - v(outn) - rdysampled)
+  meas tran rdyerr max rdyheld from=$&tfrom to=$&tto
+  meas tran rdycm  max cm_err  from=$&tfrom to=$&tto
+end
+if (t0rdy > 0) & (abs(rdysampled) > 0.5) & (abs(rdysampled) < 10) & (rdyerr >= 0) & (rdycm >= 0)
+  let rdy_ns            = 1e9*(trdy - tpdfall)
+  let rdy_hold_err_pct  = 100*rdyerr/fs
+  let rdy_cm_err_mv     = 1e3*rdycm
+  echo "rdy_ns = $&rdy_ns"
+  echo "rdy_sampled_v = $&rdysampled"
+  echo "rdy_hold_err_pct = $&rdy_hold_err_pct"
+  echo "rdy_cm_err_mv = $&rdy_cm_err_mv"
+else
+  echo "powerup: the first hold after RDY could not be measured"
 end
 
 * ---- run time ----

@@ -9,10 +9,10 @@
 * ============================================================================
 * CLK falls through 50 % at t0 = 25 ns + k * 50 ns. PD is released at tpark,
 * the first hold after that is k = 0, and holds 0 to nwarm-1 are dropped.
-* Eight holds are dropped because the output common mode takes about six
-* holds to settle after PD falls. The edge parameter is the whole linear
-* ramp, so 10 to 90 % takes 100 ps.
-.param period = 50n  edge = 125p  tpark = 100n  nwarm = 8  nrecord = 16
+* ctrl raises RDY at 700 ns, so the record starts with the first hold after
+* it, at 725 ns. The edge parameter is the whole linear ramp, so 10 to 90 %
+* takes 100 ps.
+.param period = 50n  edge = 125p  tpark = 30n  nwarm = 13  nrecord = 16
 .param tone   = 20m  tonebin = 4
 .param tfirst = {25n + period*(ceil((tpark - 25n)/period) + nwarm)}
 .param tstop  = {tfirst + (nrecord-1)*period + 24.5n}
@@ -22,6 +22,7 @@
 .csparam tstop    = {tstop}
 .csparam tone     = {tone}
 .csparam tonebin  = {tonebin}
+.csparam vhalf    = {vdd/2}
 
 * ---- judged level ----
 * The held output must sit within the hold-error limit of the sampled level
@@ -54,7 +55,7 @@ rinn   inns inn 50
 * ============================================================================
 * Device under test and loads
 * ============================================================================
-xdut   vdd vss inp inn vcm clk pd outp outn ocosh
+xdut   vdd vss inp inn vcm clk pd outp outn rdy ocosh
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
@@ -70,7 +71,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set num_threads=1
 let amplitude = tone
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(rdy)
 
 * A 0.5 ns step limit reads rej_db 0.3 dB lower than a 0.1 ns run at tt,
 * with the offset and spread within 0.01 mV, in 40 % of its time.
@@ -85,6 +86,12 @@ set quietplot = $curplot
 let bad = 0
 foreach plot $toneplot $quietplot
   setplot $plot
+  let trdy = -1
+  meas tran trdy when v(rdy)=vhalf rise=1
+  if (trdy < 0) | (trdy > tfirst)
+    echo "rejection: RDY did not rise before the record"
+    let bad = bad + 1
+  end
   let vout   = v(outp) - v(outn)
   let vin    = v(inp) - v(inn)
   let heldk  = vector(nrecord)

@@ -12,12 +12,12 @@
 * Timing
 * ============================================================================
 * CLK falls through 50 % at t0 = 25 ns + k * 50 ns and PD is released at
-* 30 ns. The CMFB starts with a wrong charge, because PARK falls with PD
-* while the bias is still settling, and its refresh leaves 40 % of the error
-* after each cycle. Each hold is read 24 ns after t0, just before track, and
-* the last two reads must agree within settlebound.
+* 30 ns. ctrl releases the clocks and PARK at 600 ns, before the 13th hold,
+* and the CMFB's refresh leaves 40 % of any CM error after each cycle. Each
+* hold is read 24 ns after t0, just before track, and the last two reads
+* must agree within settlebound.
 .param trperiod = 50n  tredge = 125p  trrelease = 30n
-.param trholds  = 20   settlebound = 0.5m
+.param trholds  = 28   settlebound = 0.5m
 .param trstop   = {25n + trholds*trperiod}
 .csparam trperiod    = {trperiod}
 .csparam trholds     = {trholds}
@@ -42,7 +42,7 @@ vtrclk  trclks 0      pulse(0 {vdd} {trperiod-tredge/2} {tredge} {tredge} {trper
 rtrclk  trclks trclk  50
 rtrinp  trvcms trinp  50
 rtrinn  trvcms trinn  50
-xtr     trvdd 0 trinp trinn trvcm trclk trpd troutp troutn ocosh
+xtr     trvdd 0 trinp trinn trvcm trclk trpd troutp troutn trrdy ocosh
 xtrlp   troutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xtrln   troutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -9,8 +9,10 @@ Ocosh SFDR and power, full-scale sine at 31/64 of 20 MS/s
 * ============================================================================
 * CLK falls through 50 % at t0 = 25 ns + k * 50 ns. PD is released at tpark,
 * the first hold after that is k = 0, and holds 0 to nwarm-1 are dropped.
-* The edge parameter is the whole linear ramp, so 10 to 90 % takes 100 ps.
-.param period = 50n  edge = 125p  tpark = 100n  nwarm = 4  nrecord = 64
+* ctrl raises RDY at 700 ns, so the record starts with the first hold after
+* it, at 725 ns. The edge parameter is the whole linear ramp, so 10 to 90 %
+* takes 100 ps.
+.param period = 50n  edge = 125p  tpark = 30n  nwarm = 13  nrecord = 64
 .param fin    = {31/64/period}
 .param tfirst = {25n + period*(ceil((tpark - 25n)/period) + nwarm)}
 .param tstop  = {tfirst + (nrecord-1)*period + 24.5n}
@@ -42,7 +44,7 @@ rinn   inns inn 50
 * ============================================================================
 * Device under test and loads
 * ============================================================================
-xdut   vdd 0 inp inn vcm clk pd outp outn ocosh
+xdut   vdd 0 inp inn vcm clk pd outp outn rdy ocosh
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1.00 pF
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
@@ -57,7 +59,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vsup)
+save v(outp) v(outn) v(rdy) i(vsup)
 tran 0.1n $&tstop
 set tranplot = $curplot
 
@@ -76,6 +78,12 @@ let vout  = v(outp) - v(outn)
 let held  = vector(nrecord)
 let tread = vector(nrecord)
 let bad   = 0
+let trdy  = -1
+meas tran trdy when v(rdy)=vdd/2 rise=1
+if (trdy < 0) | (trdy > tfirst)
+  echo "sfdr: RDY did not rise before the record"
+  let bad = 1
+end
 let k = 0
 while k < nrecord
   let tnow = tfirst + k*period + 18n

@@ -8,12 +8,13 @@ Ocosh full-scale step, hold error of three consecutive holds
 * Timing
 * ============================================================================
 * CLK crosses 50 % rising at k * 50 ns and falling at t0 = 25 ns + k * 50 ns.
-* PD is released at 30 ns, so the first track starts at 50 ns. The judged
-* holds start at the 6th, 7th and 8th falling edge (325, 375 and 425 ns) and
-* sample -FS/2, +FS/2 and -FS/2.
+* PD is released at 30 ns. ctrl raises EN_BIAS at 100 ns, RUN at 600 ns and
+* RDY at 700 ns. The judged holds start at the 14th, 15th and 16th falling
+* edge (725, 775 and 825 ns), the first three after RDY, and sample -FS/2,
+* +FS/2 and -FS/2.
 .param period   = 50n  edge = 125p  fs = 1.2
 .param trelease = 30n
-.param tstop    = 450n
+.param tstop    = 850n
 .csparam fs     = {fs}
 .csparam tstop  = {tstop}
 
@@ -35,7 +36,7 @@ vdiffn inns vcms pulse({fs/4}  {-fs/4} {0.75*period-edge/2} {edge} {edge} {perio
 * moved in the netlist is seen without editing this list.
 .control
 set num_threads=1
-set judged = ( 6 7 8 )
+set judged = ( 14 15 16 )
 set bootsw = ( xmsw.msky130_fd_pr__nfet_01v8   xmchg.msky130_fd_pr__pfet_01v8
 + xmbot.msky130_fd_pr__nfet_01v8  xmcln.msky130_fd_pr__nfet_01v8
 + xmin.msky130_fd_pr__nfet_01v8   xmgate.msky130_fd_pr__pfet_01v8
@@ -55,7 +56,7 @@ foreach side @m.xdut.xsidep.xsw. @m.xdut.xsiden.xsw.
     set stressed = ( $stressed $side$device )
   end
 end
-save v(vdd) v(clk) v(inp) v(inn) v(vcm) v(outp) v(outn)
+save v(vdd) v(clk) v(rdy) v(inp) v(inn) v(vcm) v(outp) v(outn)
 + v(xdut.p1e) v(xdut.tpp) v(xdut.tpn)
 foreach device $stressed
   save $device$pvgs $device$pvds $device$pvbs
@@ -175,6 +176,7 @@ if valid = 1
   echo "dout_p1e_mv = $&dout_p1e_mv"
   echo "tp_dev_mv = $&tp_dev_mv"
   echo "out_cm_err_mv = $&out_cm_err_mv"
+  echo "rdy_ns = $&rdy_ns"
 else
   echo "step: the judged holds could not be measured"
 end

@@ -8,13 +8,14 @@ Ocosh hold error less the settled offset, for mismatch samples
 * Timing
 * ============================================================================
 * The clock and input follow the step bench up to the judged holds at the
-* 6th, 7th and 8th falling edges (325, 375 and 425 ns, sampling -FS/2, +FS/2
-* and -FS/2). The 8th hold then lasts 300 ns, and after one track a 300 ns
-* hold of +FS/2 follows at 750 ns. The errors at the ends of the two long
-* holds are the settled errors, and their mean is the offset.
+* 14th, 15th and 16th falling edges (725, 775 and 825 ns, sampling -FS/2,
+* +FS/2 and -FS/2), the first three after RDY. The 16th hold then lasts
+* 300 ns, and after one track a 300 ns hold of +FS/2 follows at 1150 ns. The
+* errors at the ends of the two long holds are the settled errors, and their
+* mean is the offset.
 .param edge     = 125p  fs = 1.2
 .param trelease = 30n
-.param tstop    = 1050n
+.param tstop    = 1450n
 .csparam fs     = {fs}
 .csparam tstop  = {tstop}
 
@@ -30,7 +31,15 @@ vclk   clks 0    pwl(0 0
 + 299.9375n 0 300.0625n {vdd} 324.9375n {vdd} 325.0625n 0
 + 349.9375n 0 350.0625n {vdd} 374.9375n {vdd} 375.0625n 0
 + 399.9375n 0 400.0625n {vdd} 424.9375n {vdd} 425.0625n 0
-+ 724.9375n 0 725.0625n {vdd} 749.9375n {vdd} 750.0625n 0)
++ 449.9375n 0 450.0625n {vdd} 474.9375n {vdd} 475.0625n 0
++ 499.9375n 0 500.0625n {vdd} 524.9375n {vdd} 525.0625n 0
++ 549.9375n 0 550.0625n {vdd} 574.9375n {vdd} 575.0625n 0
++ 599.9375n 0 600.0625n {vdd} 624.9375n {vdd} 625.0625n 0
++ 649.9375n 0 650.0625n {vdd} 674.9375n {vdd} 675.0625n 0
++ 699.9375n 0 700.0625n {vdd} 724.9375n {vdd} 725.0625n 0
++ 749.9375n 0 750.0625n {vdd} 774.9375n {vdd} 775.0625n 0
++ 799.9375n 0 800.0625n {vdd} 824.9375n {vdd} 825.0625n 0
++ 1124.9375n 0 1125.0625n {vdd} 1149.9375n {vdd} 1150.0625n 0)
 
 vdiffp inps vcms pwl(0 {-fs/4}
 + 37.4375n {-fs/4} 37.5625n {fs/4}
@@ -42,7 +51,15 @@ vdiffp inps vcms pwl(0 {-fs/4}
 + 337.4375n {-fs/4} 337.5625n {fs/4}
 + 387.4375n {fs/4} 387.5625n {-fs/4}
 + 437.4375n {-fs/4} 437.5625n {fs/4}
-+ 762.4375n {fs/4} 762.5625n {-fs/4})
++ 487.4375n {fs/4} 487.5625n {-fs/4}
++ 537.4375n {-fs/4} 537.5625n {fs/4}
++ 587.4375n {fs/4} 587.5625n {-fs/4}
++ 637.4375n {-fs/4} 637.5625n {fs/4}
++ 687.4375n {fs/4} 687.5625n {-fs/4}
++ 737.4375n {-fs/4} 737.5625n {fs/4}
++ 787.4375n {fs/4} 787.5625n {-fs/4}
++ 837.4375n {-fs/4} 837.5625n {fs/4}
++ 1162.4375n {fs/4} 1162.5625n {-fs/4})
 vdiffn inns vcms pwl(0 {fs/4}
 + 37.4375n {fs/4} 37.5625n {-fs/4}
 + 87.4375n {-fs/4} 87.5625n {fs/4}
@@ -53,15 +70,23 @@ vdiffn inns vcms pwl(0 {fs/4}
 + 337.4375n {fs/4} 337.5625n {-fs/4}
 + 387.4375n {-fs/4} 387.5625n {fs/4}
 + 437.4375n {fs/4} 437.5625n {-fs/4}
-+ 762.4375n {-fs/4} 762.5625n {fs/4})
++ 487.4375n {-fs/4} 487.5625n {fs/4}
++ 537.4375n {fs/4} 537.5625n {-fs/4}
++ 587.4375n {-fs/4} 587.5625n {fs/4}
++ 637.4375n {fs/4} 637.5625n {-fs/4}
++ 687.4375n {-fs/4} 687.5625n {fs/4}
++ 737.4375n {fs/4} 737.5625n {-fs/4}
++ 787.4375n {-fs/4} 787.5625n {fs/4}
++ 837.4375n {fs/4} 837.5625n {-fs/4}
++ 1162.4375n {-fs/4} 1162.5625n {fs/4})
 
 * ============================================================================
 * Run
 * ============================================================================
 .control
 set num_threads=1
-set judged = ( 6 7 8 9 )
-save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
+set judged = ( 14 15 16 17 )
+save v(vdd) v(clk) v(rdy) v(inp) v(inn) v(outp) v(outn)
 tran 100p $&tstop 0 100p
 .endc
 

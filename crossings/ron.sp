@@ -33,7 +33,7 @@ rbpt     bpt    level 1G
 routt    outt   level 1G
 
 * ---- output reset, parked ----
-xreset   vdd 0 vcmr vcmr vcmr off on level outr ocosh
+xreset   vdd 0 vcmr vcmr vcmr off on level outr rdyr ocosh
 ireset   0      outr  {itest}
 
 * ---- CMFB transmission gates, both sizes ----

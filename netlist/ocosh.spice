@@ -1,8 +1,8 @@
 * ============================================================================
 * ocosh.spice  track-and-hold top level and its sampling side
 * ============================================================================
-* The leaf blocks (ota, cmfb, bias, bootsw, clkgen) are defined in their own
-* files and are included by the testbench, not here.
+* The leaf blocks (ota, cmfb, bias, bootsw, clkgen, ctrl) are defined in their
+* own files and are included by the testbench, not here.
 
 * ============================================================================
 * ocosh_side  input switch, Cs, top-plate switch and flip gate
@@ -61,7 +61,7 @@ CWWFP   WFP  VSS   2f
 * ============================================================================
 * ocosh  fully differential flip-around track-and-hold
 * ============================================================================
-.subckt ocosh VDD VSS INP INN VCM CLK PD OUTP OUTN
+.subckt ocosh VDD VSS INP INN VCM CLK PD OUTP OUTN RDY
 
 * ---- sampling sides ------------------------------------------------------
 XSIDEP  VDD  VSS   INP   BPP   TPP   OUTP  VCM   P1    P1B   P1E   P1EB  P2    P2B   ocosh_side
@@ -72,9 +72,18 @@ XSIDEN  VDD  VSS   INN   BPN   TPN   OUTN  VCM   P1    P1B   P1E   P1EB  P2    P
 XOTA    VDD  VSS   TPN   TPP   OUTP  OUTN  CMC   VBCM  IBIAS P1E   ota
 XCMFB   VDD  VSS   OUTP  OUTN  VCM   VBCM  CMC   P1    P1B   P2    P2B   PARK  cmfb
 
+* ---- power-up sequence ----------------------------------------------------
+* The bias starts on EN_BIAS, and the phases and PARK stay parked until RUN,
+* so the CMFB is released only once the ota's bias nodes have settled.
+XCTRL   VDD  VSS   CLK   PD    EN_BIAS RUN RDY ctrl
+XMBPN   BIASPD EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum inverter
+XMBPP   BIASPD EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCPN   CLKPD  RUN     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum inverter
+XMCPP   CLKPD  RUN     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- bias and phases -----------------------------------------------------
-XBIAS   VDD  VSS   PD    IBIAS bias
-XCLK    VDD  VSS   CLK   PD    P1    P1B   P1E   P1EB  P2    P2B   PARK  clkgen
+XBIAS   VDD  VSS   BIASPD IBIAS bias
+XCLK    VDD  VSS   CLK   CLKPD P1    P1B   P1E   P1EB  P2    P2B   PARK  clkgen
 
 * ---- output reset --------------------------------------------------------
 * The wells follow the joined outputs in track and go to the rails in P2,
@@ -104,6 +113,11 @@ CWINP   INP   VSS  30f
 CWINN   INN   VSS  30f
 CWCLK   CLK   VSS  30f
 CWPD    PD    VSS  30f
+CWRDY   RDY   VSS  30f
+CWEN    EN_BIAS VSS 10f
+CWRUN   RUN   VSS  10f
+CWBPD   BIASPD VSS 10f
+CWCPD   CLKPD VSS  10f
 CWOUTP  OUTP  VSS  30f
 CWOUTN  OUTN  VSS  30f
 CWVCM   VCM   VSS  30f
