@@ -42,14 +42,19 @@ Register       Bits   Function
 =============  =====  ======================================================
 release_sync   2      PD release synchroniser; the second bit is EN_BIAS
 count          4      cycles since EN_BIAS rose, held at RUN_CYCLES + 2
-RUN            1      rises RUN_CYCLES edges after EN_BIAS (edge 14)
-RDY            1      rises exactly 2 edges after RUN (edge 16)
+RUN            1      rises RUN_CYCLES edges after EN_BIAS (edge 12)
+RDY            1      rises exactly 2 edges after RUN (edge 14)
 =============  =====  ======================================================
 
-RUN_CYCLES is the parameter of ``rtl/ctrl.sv`` and is 12 for now. It will be
-set from the bias and common-mode start-up at the slowest corner and must be
-at least 8, which elaboration checks. The testbenches and the reference model
-take every count from the RTL's parameters.
+RUN_CYCLES is the parameter of ``rtl/ctrl.sv`` and is 10, which is 500 ns
+at 20 MHz. It is set from the start-up of the bias with the clocks parked:
+the bias current settles within 190 ns of EN_BIAS at every corner, and the
+ota's VBCM, the slowest node, comes within 0.1 mV of its final level after
+459 ns at ss_hot (whole circuit with the extracted ota, EN_BIAS at 100 ns and
+the clocks held parked, one transient at each of tt, ss_cold and ss_hot).
+At a slower clock the same count gives the bias more time. RUN_CYCLES must
+be at least 8, which elaboration checks. The testbenches and the reference
+model take every count from the RTL's parameters.
 
 2. Implementation
 -----------------
@@ -100,16 +105,16 @@ supply ramp and counts rising edges of a 20 MHz clock.
 Figure                Value                          Limit
 ====================  =============================  ===============
 logic failures        0                              0
-logic checks          14,919                         at least 200
+logic checks          13,318                         at least 200
 reset unknowns        0                              0
 route violations      0 (DRC and antenna)            0
-setup slack           37.38 ns (slow)                at least 0
-hold slack            0.202 ns (fast)                at least 0
+setup slack           37.39 ns (slow)                at least 0
+hold slack            0.204 ns (fast)                at least 0
 PD to EN_BIAS         2 edges, every corner
-EN_BIAS to RUN        12 cycles, every corner        at least 8
+EN_BIAS to RUN        10 cycles, every corner        at least 8
 RUN to RDY            2 cycles, every corner         exactly 2
 outputs during PD     at most 33 mV (ss_cold)        0.18 V
 ====================  =============================  ===============
 
 The planted fault ``tests/faults/logic_run_early.patch`` sets RUN one cycle
-early, and the logic testbench then reports 403 failures.
+early, and the logic testbench then reports 444 failures.

@@ -40,6 +40,10 @@ The blocks and their files are listed below.
    * - clkgen
      - ``netlist/clkgen.spice``
      - Non-overlapping P1, P1E, P2, their complements and PARK
+   * - ctrl
+     - ``rtl/ctrl.sv``, ``netlist/ctrl.spice``
+     - Power-up sequencer (EN_BIAS, RUN, RDY), whose gate netlist is typed
+       out from the flow's synthesis as kit standard cells
    * - ocosh
      - ``netlist/ocosh.spice``
      - Top level: Cs, top-plate switches, flip gates, output reset, VCM
@@ -49,9 +53,10 @@ The blocks and their files are listed below.
      - gdstk script that draws the ota (ota_core and ota_cm1 in one flat
        cell) into ``build/gds/ota.gds``
 
-Every circuit is hand-written SPICE, sized from the gm/ID, inverter and
-switch tables in ``char/tables`` (Sizing tables, sections 1 to 3), with the
-reason for each size beside the device. The ota is drawn, and every bench
+Every analog circuit is hand-written SPICE, sized from the gm/ID, inverter
+and switch tables in ``char/tables`` (Sizing tables, sections 1 to 3), with
+the reason for each size beside the device. ctrl is synthesised
+SystemVerilog, described in *Ocosh power-up sequencer*. The ota is drawn, and every bench
 of the whole circuit simulates its capacitance-only extraction. The other
 blocks are simulated from the schematic with estimated wire loads.
 
@@ -236,6 +241,17 @@ threshold reference is lifted out of its zero state by a kicker on its
 Vgs node, which a weak detector clears once that node is up. Both start
 within about 40 ns of PD falling at every corner, with VDD ramps from 10 ns to
 1 ms, and no second stable state was found. PD high turns every branch off.
+
+The power-up sequencer ctrl turns the bias on with EN_BIAS two CLK edges after
+PD falls and keeps clkgen and the CMFB parked until RUN, ten cycles later.
+While parked, the outputs are joined and the top plates sit on VCM, but the
+output CM has no loop and sits at 0.19 to 0.38 V (tt, ss_cold, ss_hot). When
+PARK falls, the sense capacitors still hold the balanced charge, so the CMFB
+pulls the output CM back within the first track phase. RDY rises two cycles
+after RUN, 14 rising CLK edges after PD falls, and every hold that begins
+after it is valid. Before the sequencer, PARK fell with PD while the bias was
+still settling, and the output CM ran down to VSS and took about 300 ns to
+come back (Ocosh design review, R3-3).
 
 5. Hold noise
 -------------

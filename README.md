@@ -23,11 +23,13 @@ The INP side is drawn below. The INN side mirrors it, with its top plate on the 
              ota OUTP ---------------+------> OUTP (1 pF load)
              output reset (P1E) joins OUTP and OUTN
 
- CLK, PD --> clkgen --> P1 P1B P1E P1EB P2 P2B PARK
- PD -------> bias ----> IBIAS --> ota (first-stage reset on P1E)
+ CLK, PD --> ctrl --> EN_BIAS, RUN, RDY (output)
+ CLK, !RUN -> clkgen --> P1 P1B P1E P1EB P2 P2B PARK
+ !EN_BIAS --> bias ----> IBIAS --> ota (first-stage reset on P1E)
  OUTP, OUTN, VCM, VBCM, PARK --> cmfb --> CMC --> ota second-stage loads
 
  ota: drawn (layout/ota.py) and simulated extracted in every bench;
+ ctrl: synthesised SystemVerilog, simulated as kit standard cells;
       every other block: schematic with estimated wire loads
 ```
 
@@ -38,9 +40,10 @@ The top-level ports are listed below.
 | VDD, VSS | supply | 1.71 to 1.89 V; VSS is also the substrate |
 | INP, INN | input | differential input, VCM +-0.3 V a side |
 | VCM | input | common-mode reference, 0.9 V |
-| CLK | input | 20 MHz clock, high for track; the sample is taken at its falling edge |
-| PD | input | power-down; high parks the clocks and turns the bias off |
+| CLK | input | 1 to 20 MHz clock, high for track; the sample is taken at its falling edge |
+| PD | input | power-down; high parks the clocks and turns the bias off at once |
 | OUTP, OUTN | output | held output, valid from 18 to 24.5 ns after the falling edge of CLK |
+| RDY | output | high from the 14th rising CLK edge after PD falls; every hold that begins after it is valid |
 
 The circuit is described in *Ocosh circuit design*, its review in *Ocosh design review*, the
 failures met on the way in *Ocosh design failures*, and the crossing runs in *Ocosh
