@@ -150,9 +150,8 @@ def model_figures(values, folder):
     record = sfdr.held_record(sampled, held)
     spurious = sfdr.sfdr_dbc(record, sfdr.CYCLES)
 
-    zeros = [z for z in loop.zeros if z.real < 0 and abs(z.imag) < 1e-6 * abs(z)]
     slowest = min(loop.poles, key=lambda p: abs(p.real))
-    return {
+    figures = {
         "hold_err_model_pct": 100 * hold_err / FULL_SCALE,
         "err10_model_pct": 100 * err10 / FULL_SCALE,
         "err14_model_pct": 100 * err14 / FULL_SCALE,
@@ -165,7 +164,6 @@ def model_figures(values, folder):
         "loop_fit_error_pct": 100 * error,
         "loop_fit_zeros": order[0],
         "loop_fit_poles": order[1],
-        "cc2_zero_mhz": (abs(min(zeros, key=abs)) / (2 * math.pi) / 1e6) if zeros else float("nan"),
         "slowest_pole_mhz": abs(slowest.real) / (2 * math.pi) / 1e6,
         "slew_v_per_us": rate * 1e-6,
         "slew_first_v_per_us": first * 1e-6,
@@ -175,6 +173,13 @@ def model_figures(values, folder):
         "static_err_pct": 100 * abs(float(hold.settled_output(LEVELS[1], transfer, beta))
                                     - LEVELS[1]) / FULL_SCALE,
     }
+
+    # The Cc2 zero is the lowest real zero in the left half plane. A loop
+    # whose fit has none (a ringing loop) prints no zero.
+    real_zeros = [abs(z) for z in loop.zeros if z.real < 0 and abs(z.imag) < 1e-6 * abs(z)]
+    if real_zeros:
+        figures["cc2_zero_mhz"] = min(real_zeros) / (2 * math.pi) / 1e6
+    return figures
 
 
 # ============================================================================
