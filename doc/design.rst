@@ -305,8 +305,8 @@ The noise_estimate row holds the estimate at 125 C and at both supply ends
 at every corner. With the extracted ota it is 201.3 to 219.1 uV over every
 corner and both supply ends, worst at ff and 1.89 V (CI run). On the
 schematic, before the layout went in, it was 206.8 to 224.2 uV. The
-specification's noise row is judged on the model, which
-is not built yet.
+specification's noise row is judged on the model (section 10), which forms
+the same estimate from its own run of the hold configuration.
 
 6. Offset over mismatch
 -----------------------
@@ -571,7 +571,191 @@ their bodies on a terminal, because SKY130's thresholds at ss and -40 C leave
 ordinary devices off at 0.9 V. The first-stage reset inside the ota (new port
 P1E) is new, for the reason given in section 2.4.
 
-10. Known limitations
+10. Model
+---------
+
+10.1 Block runs
+~~~~~~~~~~~~~~~
+
+The model (``model/``) is the bench ``model`` of the sign-off. At each
+corner it simulates the blocks through the corner's netlist, with the ota
+extracted, and forms the hold error, the settling and the hold noise from
+the results. It then runs the transistor step bench at the same corner and
+prints both hold errors and their difference, the figure of the row
+model_agreement. The step deck is built at run time from ``benches/step.sp``
+itself, so a change to that bench carries over. The block runs are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Deck
+     - Circuit and analysis
+     - Used for
+   * - transfer
+     - ota in hold, input servoed at DC so that the output difference
+       sweeps -0.8 to +0.8 V; operating point
+     - input needed for each output (static error), first-stage tail,
+       second-stage tail and load currents, Cc2 read from the netlist
+   * - hold
+     - hold configuration as in hold_loop, double injection at the ota
+       inputs, .noise from 1 MHz to 10 GHz
+     - loop gain T(f), feedback factor at 10 MHz, Cs, output load, band noise
+   * - track
+     - clkgen with the phase loads of both sides and the CMFB, one bootsw
+       per input level from 0.55 to 1.25 V with 10 uA drawn from its output
+     - delay from the CLK edge to P2, input switch resistance against level
+
+The hold configuration's output CM loop is closed at DC through a source of
+OCM - VCM + VBCM, the level at which the CMFB's sense capacitors balance,
+instead of the settled holds of the whole circuit. Its output CM is 0.8946 V
+at tt, against 0.894 V in the settled holds (section 8). The block runs take
+about 40 CPU seconds at tt, and the transistor step about 400.
+
+10.2 Hold error
+~~~~~~~~~~~~~~~
+
+Each judged hold starts from the output reset (zero difference) when P2
+rises and ends at the settled output that the flip-around reaches,
+Vout = Vin - Vi(Vout) / beta, where Vi is the ota input that the DC transfer
+needs for Vout. The step towards it is first slew-limited and then linear:
+
+- The slew rate is the lower of the first stage's, Itail / Cc2, and the
+  second stage's, 2 min(Iload, Isink - Iload) / (CL + Csense + Cs (1 - beta)
+  + Cc2), both differential.
+- The loop gain is fitted with a rational function (the fewest zeros and
+  poles that meet 3 % up to five times the crossover). The closed-loop
+  poles are the roots of D + N and the step error is the sum of their
+  residues in D / (s (D + N)), which carries the Cc2 zero.
+- Slewing hands over to the linear response at the level where the linear
+  response is steepest, with its slope equal to the slew rate.
+
+The hold error is the worst |error| from 18 to 24.5 ns over the three holds
+(-FS/2, +FS/2, -FS/2), and the errors at 10 and 14 ns are taken the same way.
+
+10.3 Noise and SFDR
+~~~~~~~~~~~~~~~~~~~
+
+The noise figure is an estimate from .noise, formed as the noise_estimate row
+forms it (section 5). The SFDR comes from a record of 4096 samples with 1987
+cycles, near 31/64 of 20 MS/s. Each side lags its input through the source
+and the input switch at its own level, and each sample then passes the
+static transfer and the settling residue at 18 ns of a hold of its size.
+Charge injection, clock feedthrough and the CMFB are left out, so the model's
+SFDR is an upper bound.
+
+10.4 Results
+~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/ocosh.toml model`` at each
+condition, with the ota extracted. ss_hot and ff_hot are the noise row's
+125 C runs of ss_cold and ff_cold, which give the same figures because the
+passives of each pair are alike. The noise row is judged at 125 C only, and
+its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt, 27 C
+     - tt, 125 C
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Hold error, model (%FS)
+     - 0.0059
+     - 0.0091
+     - 0.0143
+     - 0.0042
+     - 0.0119
+     - 0.0060
+   * - Hold error, transistors (%FS)
+     - 0.0081
+     - 0.0104
+     - 0.0208
+     - 0.0074
+     - 0.0146
+     - 0.0095
+   * - Agreement (%FS)
+     - 0.0022
+     - 0.0013
+     - 0.0065
+     - 0.0032
+     - 0.0028
+     - 0.0035
+   * - Error at 10 ns, model (%FS)
+     - 0.043
+     - 0.132
+     - 0.773
+     - 0.194
+     - 0.0176
+     - 0.0063
+   * - Error at 10 ns, transistors (%FS)
+     - 0.083
+     - 0.254
+     - 1.543
+     - 0.413
+     - 0.0227
+     - 0.0104
+   * - Error at 14 ns, model (%FS)
+     - 0.0066
+     - 0.0142
+     - 0.078
+     - 0.0088
+     - 0.0119
+     - 0.0060
+   * - Error at 14 ns, transistors (%FS)
+     - 0.0093
+     - 0.0193
+     - 0.152
+     - 0.0188
+     - 0.0122
+     - 0.0076
+   * - Noise (uV), estimate
+     - 176.5
+     - 210.2
+     - 202.8
+     - 147.2
+     - 219.1
+     - 158.8
+   * - SFDR, model (dBc)
+     - 117.9
+     - 107.9
+     - 90.6
+     - 118.2
+     - 103.8
+     - 119.9
+   * - Loop crossover (MHz)
+     - 158
+     - 124
+     - 99
+     - 154
+     - 163
+     - 238
+   * - Cc2 zero of the fit (MHz)
+     - 718
+     - 568
+     - 395
+     - 605
+     - 1005
+     - 1237
+   * - Slew rate, differential (V/us)
+     - 139
+     - 139
+     - 105
+     - 106
+     - 196
+     - 187
+
+The model's static error from the DC transfer is most of its hold error, and
+the model reads 0.002 to 0.007 % FS below the step bench. Its slewing is
+faster than the transistors', so the errors at 10 and 14 ns are about half
+of the step bench's where slewing lasts longest (ss, 125 C).
+
+11. Known limitations
 ---------------------
 
 PARK falls together with PD while the ota's bias levels are still settling,
@@ -584,7 +768,8 @@ power-up sequencer, which holds clkgen parked after the bias is enabled, is
 not built yet.
 
 The hold noise meets its limit only as an estimate from .noise on the
-schematic's and the extraction's devices. The model that carries the
-specification's noise row is not built yet.
+schematic's and the extraction's devices, because ngspice has no periodic
+noise analysis. The model's slewing is faster than the transistors', so its
+errors at 10 and 14 ns are about half of the step bench's at ss_hot.
 
 The output offset (about 2.4 mV rms) is not trimmed.

@@ -299,3 +299,14 @@ its own -40 C). crossings.py now takes the figures from the crossing's own
 run, the one with the fewest conditions in its folder name, and the table
 was rewritten from the same runs (make crossings, extracted ota). The rows
 judged at the 125 C runs are still listed in the table of rows.
+
+27. Model run voided by a ringing loop
+--------------------------------------
+
+With Cc2 drawn at a quarter (the planted fault), the model exited without
+figures at tt and 125 C, so the noise row could not be judged. The loop
+gain's fit at that size has only a complex pair of zeros in the right half
+plane, and the printed Cc2 zero, taken as the lowest real zero in the left
+half plane, was not a number, which the model refuses. The Cc2 zero is now
+printed only when the fit has one, and the run gives 329.5 uV of noise
+against the 250 uV limit, so the fault fails the noise row as it must.

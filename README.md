@@ -66,15 +66,15 @@ block is the schematic with estimated wire loads.
 | sfdr | >= 60 dBc | 89.7 dBc | tt | 29.7 dBc | extracted ota, sfdr, CI run |
 | rej_vdd | >= 36 dB | 59.3 dB | tt, sample 1 of 8 | 23.3 dB | extracted ota, rej_vdd, CI run, 8 runs |
 | rej_gnd | >= 36 dB | 64.9 dB | tt, sample 8 of 8 | 28.9 dB | extracted ota, rej_gnd, CI run, 8 runs |
-| noise | <= 250 uV | not measured | | | pending with the model; the estimate is the own row noise_estimate |
+| noise | <= 250 uV | 219.1 uV | ff_hot, 125 C | 30.9 uV | extracted ota, model (estimate from .noise and kT/C), signoff sim at each corner, 3 runs at 125 C |
 | power | <= 12 mW | 7.65 mW | tt | 4.35 mW | extracted ota, sfdr, CI run |
-| model_agreement | <= 0.03 %FS | not measured | | | pending with the model |
+| model_agreement | <= 0.03 %FS | 0.0065 %FS | ss_hot | 0.0235 %FS | extracted ota, model, signoff sim at each corner |
 | switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 0.0095 V | extracted ota, step, CI run, 5 runs |
 | cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota (first-stage loop on the schematic core), cm_loop, CI run, 5 runs |
 | startup | <= 0.1 %FS | 0.0142 %FS | ff_hot, tramp 1 us | 0.0858 %FS | extracted ota, powerup, CI run, 10 runs |
 | logic_bench, logic_checks, logic_reset | | not measured | | | pending with the power-up sequencer |
 | flow_violations, flow_setup, flow_hold | | not measured | | | pending with the power-up sequencer |
-| sfdr_model (stretch) | >= 66 dBc | not measured | | | pending with the model |
+| sfdr_model (stretch) | >= 66 dBc | 117.9 dBc | tt | 51.9 dBc | extracted ota, model, signoff sim at tt |
 | rej_vdd_45m (stretch) | >= 30 dB | 46.2 dB | tt, sample 5 of 8 | 16.2 dB | extracted ota, rej_vdd, CI run, 8 runs |
 | rej_gnd_45m (stretch) | >= 30 dB | 64.1 dB | tt, sample 6 of 8 | 34.1 dB | extracted ota, rej_gnd, CI run, 8 runs |
 | hold_error_nooffset (own) | <= 0.1 %FS | 0.0156 %FS | ff_hot, sample 8 of 8 | 0.0844 %FS | extracted ota, step_offset, CI run, 24 runs |
@@ -137,6 +137,7 @@ The project is laid out as below.
 | `signoff/` | `ocosh.toml` (benches, the project's own rows and the planted circuit fault), `ota.toml` (the drawn ota, its bench and the planted layout fault), the locked `ocosh.limits.toml` and `ota.limits.toml`, and `pending` |
 | `crossings/` | the crossing corners and benches that `make crossings` runs |
 | `char/` | decks and script that make the gm/ID, inverter and switch tables, and the tables |
+| `model/` | the model of hold error, settling, noise and SFDR, and `run.py`, its bench at each corner |
 | `tests/` | tests of the project's own measurements and tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `tools/` | `cputime.py` (CPU seconds per simulated microsecond of each sign-off run) and `crossings.py` (the crossing runs and their tables) |
 | `doc/` | circuit design, design review, design failures, crossings and the layout picture |
