@@ -774,14 +774,11 @@ of the step bench's where slewing lasts longest (ss, 125 C).
 11. Known limitations
 ---------------------
 
-PARK falls together with PD while the ota's bias levels are still settling,
-so the CMFB starts with a wrong charge that its refresh removes over about
-ten cycles. The step bench's judged holds show up to 50 mV of output
-CM error for this reason, and at ff with high passives, -40 C and 1.71 V the
-first hold after release drives the outputs high enough that the input
-switch sees 1.96 V for a moment (Ocosh design review, R3-3 and RV-1). The
-power-up sequencer, which holds clkgen parked after the bias is enabled, is
-not built yet.
+The step bench's judged holds and every other whole-circuit record begin
+after RDY, 14 rising CLK edges after PD falls. At clocks below about 10 MHz
+RDY rises later than 1.5 us after the supply is up, so the startup row's
+sample, which the specification places 1.5 us after the supply, is not
+valid there and only the holds after RDY are.
 
 The hold noise meets its limit only as an estimate from .noise on the
 schematic's and the extraction's devices, because ngspice has no periodic

@@ -310,3 +310,16 @@ plane, and the printed Cc2 zero, taken as the lowest real zero in the left
 half plane, was not a number, which the model refuses. The Cc2 zero is now
 printed only when the fit has one, and the run gives 329.5 uV of noise
 against the 250 uV limit, so the fault fails the noise row as it must.
+
+28. Step bench twice as long with the sequencer
+-----------------------------------------------
+
+With ctrl in the whole circuit the first valid hold comes 14 rising CLK
+edges after PD falls, so the step bench's judged holds moved from 325 to
+425 ns to 725 to 825 ns, and its run at tt took 1,172 CPU seconds at the
+20 ps step limit (one run of ``signoff sim``, beside other runs). A 100 ps
+limit took 274 seconds and gave the hold error within 1.4e-6 % FS at tt and
+1.4e-4 % FS at ff_cold, but read the switch stress 5.2 mV low at tt and
+0.6 mV low at ff_cold, where the row has 9.5 mV of margin. The step bench
+keeps 20 ps for the stress, and only the model's comparison step, which
+reads the hold error alone, runs at 100 ps.
