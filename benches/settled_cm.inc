@@ -60,6 +60,12 @@ set num_threads=1
 save v(troutp) v(troutn) v(xtr.cmc)
 tran 0.5n $&trstop uic
 delete all
+
+* The whole circuit is unpowered for the bench's own analyses. Left powered,
+* with ctrl parked in it, it read hold_loop's .noise 37 % low at tt, 125 C
+* and 1.89 V (132.6 uV against 209.8 uV) with the same loop gain.
+alter vtrsup dc = 0
+alter vtrref dc = 0
 let trcm    = (v(troutp) + v(troutn))/2
 let cmhold  = vector(trholds)
 let cmchold = vector(trholds)
