@@ -323,3 +323,17 @@ limit took 274 seconds and gave the hold error within 1.4e-6 % FS at tt and
 0.6 mV low at ff_cold, where the row has 9.5 mV of margin. The step bench
 keeps 20 ps for the stress, and only the model's comparison step, which
 reads the hold error alone, runs at 100 ps.
+
+29. Hold noise read low beside the parked sequencer
+---------------------------------------------------
+
+Each AC bench runs the clocked whole circuit for its settled output CM and
+keeps it in the deck for its own analyses. Once ctrl was in the whole
+circuit, hold_loop's .noise at tt, 125 C and 1.89 V fell from 209.8 to
+132.6 uV, while the loop gain, its crossover and the phase margin agreed to
+five digits. The per-device list showed the same devices with contributions
+up to 2.7 times smaller, and the separate circuit's own devices contributed
+nothing, so the noise analysis itself was disturbed by the extra circuit.
+The model's own hold deck, which has no such circuit, gave 210.2 uV. With
+the whole circuit's supply and VCM set to 0 V after its transient, hold_loop
+reads 209.8 uV again, so the AC benches now do that.
