@@ -149,6 +149,12 @@ alter iinjp acmag = 0
 alter iinjn acmag = 0
 noise v(outp,outn) vinjp dec 20 1e3 10e9
 let noise_hold_uv = 1e6*onoise_total
+
+* noise1 is the spectrum of the first .noise run, as no earlier analysis
+* here is a .noise.
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt noise1.onoise_spectrum
 print noise_hold_uv
 set nhv = "$&noise_hold_uv"
 

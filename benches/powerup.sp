@@ -63,7 +63,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * ============================================================================
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(clk) v(rdy)
+save v(inp) v(inn) v(outp) v(outn) v(clk) v(rdy) v(vdd) v(xdut.en_bias) v(xdut.run)
 
 * A 0.5 ns step limit gives the judged hold error within 2e-4 %FS of a
 * 0.1 ns run at tt, in a third of its time.
@@ -126,6 +126,11 @@ if (t0rdy > 0) & (abs(rdysampled) > 0.5) & (abs(rdysampled) < 10) & (rdyerr >= 0
 else
   echo "powerup: the first hold after RDY could not be measured"
 end
+
+* ---- waveforms for the datasheet ----
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.txt v(vdd) v(xdut.en_bias) v(xdut.run) v(rdy) v(clk) v(outp) v(outn)
 
 * ---- run time ----
 let sim_us = tstop*1e6

@@ -187,6 +187,11 @@ else
   echo "step: no bootsw device vectors were read"
 end
 
+* ---- waveforms for the datasheet ----
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt vout vin v(clk) v(rdy)
+
 * ---- run time ----
 let sim_us = tstop*1e6
 echo "sim_us = $&sim_us"
