@@ -8,7 +8,8 @@ MAINOUT := build/main
 JOBS    ?= 8
 LOGIC   := build/logic
 
-.PHONY: deps main test pytest signoff-run char layout crossings logic-bench flow ctrl-spice
+.PHONY: deps main test pytest signoff-run char layout crossings logic-bench flow ctrl-spice \
+        characteristics plots
 
 # ---- Python packages ----
 deps:
@@ -38,6 +39,18 @@ signoff-run: layout build/flow/ctrl.spice
 # ---- crossings, run once outside CI ----
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# ---- datasheet ----
+# characteristics reads the sign-off run in RUN, named RUN_NAME in the table;
+# plots runs its own benches.
+RUN      ?= build/signoff/ocosh
+RUN_NAME ?= sign-off run
+
+characteristics:
+	$(PYTHON) tools/characteristics.py $(RUN) --name "$(RUN_NAME)" --out doc/characteristics.inc
+
+plots: layout
+	$(PYTHON) tools/plots.py --out build/plots -j 3
 
 # ---- gm/ID, inverter and switch tables ----
 char:
