@@ -1,0 +1,456 @@
+.. ==========================================================================
+.. datasheet.rst  Ocosh track-and-hold datasheet
+.. ==========================================================================
+
+Ocosh datasheet
+===============
+
+1. Design
+---------
+
+Ocosh is a 10-bit, 20 MS/s fully differential flip-around track-and-hold for
+the ADC front end of an industrial sensor chip. It is built in SKY130 from
+1.8 V devices only and works from 1.71 to 1.89 V and -40 to 125 C. Full scale
+(FS) is 1.2 Vpp differential, so 0.1 % FS is 1.2 mV.
+
+Each side samples its input onto a 1 pF MIM capacitor through a bootstrapped
+NMOS switch while CLK is high, with the top plate held at VCM. The sample is
+taken at the falling edge of CLK. In hold the same capacitor is flipped around
+the hold amplifier, so the gain is one whatever the capacitor matching. The
+hold amplifier is a folded-cascode first stage and a class-A second stage
+with hybrid compensation: Cc2 runs from each output to the low-impedance
+source of the NMOS cascode, and a small Miller capacitor Cc1 across each
+second stage splits the complex pole pair. Each output drives a 1 pF load.
+
+The main features are listed below.
+
+- Hold error below 0.1 % FS from 18 to 24.5 ns after a full-scale step, at
+  every corner.
+- Bootstrapped input switches in switched isolated p-wells, with no device
+  terminal pair beyond the 1.95 V rating of the 1.8 V devices.
+- Switched-capacitor output CMFB and a continuous-time first-stage CM loop.
+- Constant-gm and threshold bias references with their own start-up.
+- A power-up sequencer (ctrl) that enables the bias first, releases the
+  clocks a fixed number of cycles later and raises RDY once the held samples
+  are valid.
+- No trim.
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - ota
+     - Hold amplifier with hybrid compensation, first-stage CM loop and
+       first-stage reset, drawn and simulated from its extracted layout
+   * - cmfb
+     - Switched-capacitor output CMFB with a PARK preset
+   * - bias
+     - Constant-gm and threshold references, enabled by EN_BIAS
+   * - bootsw
+     - Bootstrapped input switch, one a side
+   * - clkgen
+     - Non-overlapping P1, P1E, P2, their complements and PARK, released by RUN
+   * - ctrl
+     - Power-up sequencer, SystemVerilog placed and routed on sky130hd
+       standard cells
+
+The circuit is described in *Ocosh circuit design* and the sequencer in
+*Ocosh power-up sequencer*. The drawn hold amplifier is shown below (GDS of
+this revision, rendered by the layout snapshot script).
+
+.. image:: ota_layout.png
+   :width: 60 %
+
+2. Pins
+-------
+
+The pins of the top level are listed below in the order of the ocosh
+subcircuit. Every logic pin is 1.8 V CMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+   * - VSS
+     - supply
+     - Ground, also the substrate
+   * - INP
+     - input
+     - Positive input, VCM +-0.3 V
+   * - INN
+     - input
+     - Negative input, VCM +-0.3 V
+   * - VCM
+     - input
+     - Common-mode reference, 0.9 V, decoupled on chip by 2.2 pF
+   * - CLK
+     - input
+     - Sample clock, 1 to 20 MHz, high for track. The sample is taken at
+       its falling edge.
+   * - PD
+     - input
+     - Power-down, active high and asynchronous. High turns the bias off,
+       parks the phases and clears RDY.
+   * - OUTP
+     - output
+     - Positive held output, 1 pF load
+   * - OUTN
+     - output
+     - Negative held output, 1 pF load
+   * - RDY
+     - output
+     - High when the held samples are valid, driven straight from a
+       flip-flop of ctrl
+
+3. Timing
+---------
+
+3.1 Sample period
+~~~~~~~~~~~~~~~~~
+
+One period is laid out below, with t0 at the falling edge of CLK. The next
+stage must sample OUTP and OUTN inside the hold window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Time after t0 (ns)
+     - Event
+   * - 0
+     - CLK falls
+   * - 0.5 at most
+     - P1E falls and opens the top-plate switches and both resets, so the
+       sample is taken
+   * - 0.2 to 0.4 later
+     - P1 falls and opens the input switches
+   * - 0.3 or more later
+     - P2 rises, and the amplifier slews and settles
+   * - 18 to 24.5
+     - Hold window, in which the hold error is below 0.1 % FS
+   * - 25
+     - CLK rises and P2 falls, then P1 and P1E rise after the non-overlap,
+       which leaves about 24 ns of track
+
+The phases are drawn below for one period at 20 MHz. The edges near t0 and
+25 ns are spread out to be seen, and the rest is to scale.
+
+::
+
+   CLK     ----------\_______________________________________/------------------------------------------
+   P1E     -----------\________________________________________/----------------------------------------
+   P1      ------------\_______________________________________/----------------------------------------
+   P2      ______________/-----------------------------------\__________________________________________
+   window                                         [=========]
+   ns                0                            18         25                                      50
+
+RDY changes only at a rising edge of CLK, after power-up (section 3.2), and
+falls at once when PD is asserted.
+
+3.2 Power-up sequence
+~~~~~~~~~~~~~~~~~~~~~
+
+Every register of ctrl clocks on the rising edge of CLK. After PD falls,
+EN_BIAS, RUN and RDY rise at the rising CLK edges counted below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Output
+     - Rising edge after PD falls
+     - Effect
+   * - EN_BIAS
+     - 2
+     - The bias starts. Two edges pass the PD release through the
+       synchroniser.
+   * - RUN
+     - 12
+     - clkgen leaves its park state and PARK falls, 10 cycles after EN_BIAS
+       (500 ns at 20 MHz)
+   * - RDY
+     - 14
+     - Held samples are valid, 2 cycles after RUN
+
+The sequence is drawn below at 20 MHz, with PD released 30 ns after the
+start as in the step testbench. The edge row counts rising CLK edges after
+PD falls, and P1, P1E and P2 are shown at clkgen's outputs.
+
+::
+
+   CLK      ---\__/--\__/--\__/-- ... ___/--\__/--\__/--\__/--\__/--\_
+   PD       ----\________________ ... ________________________________
+   EN_BIAS  ____________/-------- ... --------------------------------
+   RUN      _____________________ ... _________/----------------------
+   P1, P1E  --------------------- ... ------------\__/--\__/--\__/--\_
+   P2       _____________________ ... ____________/--\__/--\__/--\__/-
+   RDY      _____________________ ... _____________________/----------
+   edge           1     2     3          11    12    13    14    15
+   ns             50    100   150        550   600         700
+
+The first hold after RDY starts at the falling CLK edge at 725 ns.
+
+4. Electrical characteristics
+-----------------------------
+
+The conditions are the five corners of the specification, listed below. The
+passives are the PDK's high or low resistor and capacitor corners. A row
+that names other conditions (125 C for the noise estimate, the ramp time of
+the power-up test, the tone of the rejection tests, mismatch samples) runs
+each of them at each of its corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.89
+     - 125
+     - low
+
+The table below holds every row of the specification and the project's own
+rows (marked own), each with the specification's limit or the project's own.
+It is generated from one sign-off run, named in its first lines and in the
+Run column, by the characteristics script (``make characteristics``). The
+worst value is the largest for a row with an upper limit and the smallest for
+a row with a lower limit. For a row with both limits it is the value farthest
+outside or nearest to either limit, and the Worst at column names that limit.
+The typical value is the tt value, or the range of the tt values where the row
+runs several conditions or mismatch samples at tt. A row with no figure in
+the run is printed as not measured.
+
+The Source column says what was simulated. The whole-circuit testbenches run
+the ota from its capacitance-only extraction and every other block from its
+schematic with estimated wire loads, and ctrl in transistors from the gate
+netlist of the flow's synthesis. ctrl's own timing rows come from the
+testbench of its gate netlist, its logic rows from the RTL and its flow rows
+from the routed layout. The model rows (noise, model_agreement, sfdr_model)
+come from the Python model of error, settling and noise.
+
+.. include:: characteristics.inc
+
+Note that the table in this revision is generated from the last whole
+sign-off of the circuit before ctrl was added. Its rows of ctrl, of the logic
+and of the flow therefore show not measured or are missing from that report,
+and its whole-circuit figures come from benches that released the clocks
+together with the bias. The table will be regenerated from the next CI run.
+
+The drawn ota is also signed off alone. In the same CI run its DRC (KLayout
+and Magic), LVS (netgen) and extraction passed, and its own row ota_dc_gain
+read 75.5 dB at worst (ff_hot, 20 uA testbench bias) against 66 dB. The cell
+is 175 by 203 um with 3,770 fF of wiring capacitance.
+
+5. Output offset over mismatch
+------------------------------
+
+The output offset is not trimmed. The step_offset testbench settles two
+300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled errors
+as the offset. The figures below come from eight fixed-seed mismatch samples
+at each corner, in the CI run of the circuit before ctrl was added, with the
+ota extracted (Ocosh circuit design, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Mean (mV)
+     - Standard deviation (mV)
+     - Range (mV)
+     - hold_error_nooffset worst (% FS)
+   * - tt
+     - -0.18
+     - 2.35
+     - -4.21 to +2.65
+     - 0.0091
+   * - ss_cold
+     - -0.18
+     - 2.35
+     - -4.28 to +2.64
+     - 0.0099
+   * - ff_hot
+     - -0.17
+     - 2.35
+     - -4.13 to +2.68
+     - 0.0156
+
+The offset is about 2.4 mV rms (0.2 % FS). It is outside the hold_error
+row, which runs without mismatch, and the hold error less the offset is the
+own row hold_error_nooffset. The same seeds give nearly the same offsets at
+every corner, because the mismatch sits in the same devices.
+
+6. Power-up and power-down
+--------------------------
+
+6.1 Power-down
+~~~~~~~~~~~~~~
+
+While PD is high every register of ctrl is cleared, so EN_BIAS, RUN and RDY
+are low. The bias takes its power-down from the inverse of EN_BIAS and turns
+every branch off. clkgen takes its power-down from the inverse of RUN and
+parks the phases with P1 low, P1E high, P2 low and PARK high. The output
+reset then joins OUTP and OUTN, and the CMFB holds its sense capacitors at
+VCM - VBCM, so the loop starts balanced when the clocks are released. PD acts
+at once, asynchronously, and RDY falls with it.
+
+6.2 Power-up
+~~~~~~~~~~~~
+
+After VDD is up, PD is released. Its fall passes a two-stage synchroniser,
+whose second stage is EN_BIAS, so EN_BIAS rises at the second rising CLK edge.
+A PD edge close to a clock edge can shift the whole sequence by one cycle but
+cannot upset the count. The bias and the ota's internal levels settle with
+the phases still parked. RUN rises 10 cycles after EN_BIAS and releases
+clkgen and PARK at a rising CLK edge, so the clocks begin with a whole track
+phase. RDY rises 2 cycles after RUN, at the 14th rising CLK edge after PD
+falls (700 ns after PD falls at 20 MHz, with PD released a quarter period
+before an edge).
+
+The first valid hold starts at the first falling CLK edge after RDY rises,
+and its output is valid in the hold window of section 3.1. The step, sfdr,
+power-up and rejection testbenches judge only holds that start after RDY.
+With the clocks parked, the ota's VBCM settles to 0.1 mV of its final level
+459 ns after EN_BIAS at ss_hot, the slowest corner, and the bias current
+within 190 ns at every corner, which sets RUN at 10 cycles (500 ns at
+20 MHz).
+
+6.3 Clock range
+~~~~~~~~~~~~~~~
+
+CLK may run from 1 to 20 MHz. The sequence is counted in clock cycles, so
+the time from EN_BIAS to RUN grows as the clock slows (500 ns at 20 MHz and
+10 us at 1 MHz) and is never shorter than the settling that it covers. RDY
+therefore keeps its meaning over the whole range. A power-up run at 1 MHz is
+being recorded separately, and its figures will be added to this section.
+
+6.4 Power-up record
+~~~~~~~~~~~~~~~~~~~
+
+The curve below is the powerup testbench at tt with a 10 ns supply ramp from
+0 V, every node at 0 V at the start. It shows VDD, EN_BIAS, RUN and RDY and
+the two outputs. Before RUN the outputs sit joined by the output reset, and
+they follow the full-scale square-wave input once the phases run.
+
+.. figure:: powerup.png
+   :width: 90 %
+
+   Power-up at tt, tramp 10 ns (powerup testbench, ``make plots`` run of
+   this revision, ota extracted with capacitance only, other blocks on the
+   schematic, ctrl in transistors from its gate netlist).
+
+7. Typical curves
+-----------------
+
+7.1 Step settling
+~~~~~~~~~~~~~~~~~
+
+The curve below shows the held output less the sampled input over the three
+judged holds of the step testbench, the first three after RDY, at every
+corner. Each hold follows a 1.2 V differential step, and the grey bands are
+the hold windows. The dashed lines are the 0.1 % FS limit. Only the holds are
+drawn, because the error has no meaning in track.
+
+.. figure:: step_settling.png
+   :width: 90 %
+
+   Hold error against time at every corner (step testbench, ``make plots``
+   run of this revision, ota extracted with capacitance only, other blocks
+   on the schematic).
+
+7.2 Held-output spectrum
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spectrum below is taken from the 64 held samples of the sfdr testbench
+at tt, read 18 ns after each hold edge, with a full-scale sine at 31/64 of
+20 MS/s. The dashed line is the specification's 60 dBc.
+
+.. figure:: sfdr_spectrum.png
+   :width: 90 %
+
+   Held-output spectrum at tt, no window (sfdr testbench and its spectrum
+   script, ``make plots`` run of this revision, ota extracted with
+   capacitance only, other blocks on the schematic).
+
+7.3 Hold noise density
+~~~~~~~~~~~~~~~~~~~~~~
+
+The density below is the differential output noise of the hold
+configuration from .noise at tt and at ss_hot (125 C, 1.71 V). The noise
+estimate integrates it from 1 MHz (dashed line), because the top plates are
+reset in every track, and adds the sampled 2kT/(beta Cs) (Ocosh circuit
+design, section 5). ngspice has no periodic noise analysis, so this is an
+estimate.
+
+.. figure:: hold_noise.png
+   :width: 90 %
+
+   Hold noise density at tt and ss_hot (hold_loop testbench, .noise,
+   ``make plots`` run of this revision, ota extracted with capacitance
+   only, other blocks on the schematic).
+
+8. Not simulated
+----------------
+
+The items below were not simulated, or are not yet judged, for the reasons
+given.
+
+- The specification's noise row, model_agreement and the stretch row
+  sfdr_model are judged on the Python model, which is not built yet, so they
+  are not measured. The project's own noise_estimate row stands in for the
+  noise until then and is an estimate from .noise, not a periodic noise
+  analysis, which ngspice does not have.
+- cmfb, bias, bootsw, clkgen and the top level are not drawn. They are
+  simulated from the schematic with estimated wire loads, and only the ota
+  is extracted, with capacitance only.
+- ctrl is placed and routed, but the whole-circuit testbenches simulate its
+  gate netlist without the routing parasitics. The flow times ctrl at ss,
+  100 C, 1.60 V and at ff, -40 C, 1.95 V, because the PDK holds no Liberty at
+  125 C.
+- SFDR and power are judged at tt only, as the specification sets them, and
+  the rejection rows at tt with eight mismatch samples. Records longer than
+  64 samples are left to the model.
+- At ff with high passives, -40 C, a crossing outside the five corners, the
+  first hold after PD fell drove the output CM to 1.8 V and the input switch
+  saw 1.960 V gate to source against the 1.95 V rating (Ocosh design review,
+  RV-1 and R3-3). That run was made before ctrl held the phases and PARK
+  until the bias settles, and it has not been repeated since.
+- The figures of the first hold after RDY are printed by the powerup
+  testbench but are not a row of their own.
+- The power-up at 1 MHz is being recorded separately (section 6.3).
+- The output offset is not trimmed (section 5).

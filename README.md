@@ -44,7 +44,7 @@ The top-level ports are listed below.
 
 The circuit is described in *Ocosh circuit design*, its review in *Ocosh design review*, the
 failures met on the way in *Ocosh design failures*, and the crossing runs in *Ocosh
-crossings* (all under `doc/`). The drawn hold amplifier is shown below (`doc/ota_layout.png`,
+crossings* (all under `doc/`). The datasheet, *Ocosh datasheet*, gives the pins, timing, power-up sequence and electrical characteristics, with its table made by `make characteristics` and its curves by `make plots`. The drawn hold amplifier is shown below (`doc/ota_layout.png`,
 from the GDS that `make layout` writes).
 
 ![ota layout](doc/ota_layout.png)
