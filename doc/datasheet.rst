@@ -207,7 +207,9 @@ The conditions are the five corners of the specification, listed below. The
 passives are the PDK's high or low resistor and capacitor corners. A row
 that names other conditions (125 C for the noise estimate, the ramp time of
 the power-up test, the tone of the rejection tests, mismatch samples) runs
-each of them at each of its corners.
+each of them at each of its corners. Note that at 125 C ff_cold runs the same
+conditions as ff_hot, and ss_cold the same as ss_hot, so a tie between them
+is named by the first in the run's order.
 
 .. list-table::
    :header-rows: 1
@@ -339,8 +341,7 @@ cannot upset the count. The bias and the ota's internal levels settle with
 the phases still parked. RUN rises 10 cycles after EN_BIAS and releases
 clkgen and PARK at a rising CLK edge, so the clocks begin with a whole track
 phase. RDY rises 2 cycles after RUN, at the 14th rising CLK edge after PD
-falls (700 ns after PD falls at 20 MHz, with PD released a quarter period
-before an edge).
+falls, which is 650 to 700 ns after PD falls at 20 MHz.
 
 The first valid hold starts at the first falling CLK edge after RDY rises,
 and its output is valid in the hold window of section 3.1. The step, sfdr,
