@@ -89,7 +89,10 @@ def wave_file(out, bench, corner, at, name):
 
 def read_columns(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"{path}: {error}")
     if not lines:
         raise PlotError(f"{path}: empty")
     header = lines[0].split()
