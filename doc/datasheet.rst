@@ -59,11 +59,14 @@ The blocks are listed below.
        standard cells
 
 The circuit is described in *Ocosh circuit design* and the sequencer in
-*Ocosh power-up sequencer*. The drawn hold amplifier is shown below (GDS of
-this revision, rendered by the layout snapshot script).
+*Ocosh power-up sequencer*. The drawn hold amplifier is shown below.
 
-.. image:: ota_layout.png
+.. figure:: ota_layout.png
    :width: 60 %
+
+   The ota layout, 175 by 203 um, drawn by the layout script and rendered
+   from its GDS in KLayout by the snapshot script (drawn layout, not a
+   simulation).
 
 2. Pins
 -------
