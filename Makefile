@@ -49,8 +49,10 @@ RUN_NAME ?= sign-off run
 characteristics:
 	$(PYTHON) tools/characteristics.py $(RUN) --name "$(RUN_NAME)" --out doc/characteristics.inc
 
+# HELD=path/held.txt draws the spectrum from another sfdr run instead of
+# simulating sfdr, which can pass signoff's 30-minute time-out on a loaded machine.
 plots: layout
-	$(PYTHON) tools/plots.py --out build/plots -j 3
+	$(PYTHON) tools/plots.py --out build/plots -j 3 $(if $(HELD),--held $(HELD))
 
 # ---- gm/ID, inverter and switch tables ----
 char:

@@ -402,14 +402,17 @@ drawn, because the error has no meaning in track.
 
 The spectrum below is taken from the 64 held samples of the sfdr testbench
 at tt, read 18 ns after each hold edge, with a full-scale sine at 31/64 of
-20 MS/s. The dashed line is the specification's 60 dBc.
+20 MS/s. The dashed line is the specification's 60 dBc. The sfdr run of this
+revision did not finish within the 30-minute time-out of ``signoff sim`` on
+a loaded machine, so the samples come from the last CI run of the circuit
+before ctrl was added, which gave 89.7 dBc and 7.65 mW.
 
 .. figure:: sfdr_spectrum.png
    :width: 90 %
 
-   Held-output spectrum at tt, no window (sfdr testbench and its spectrum
-   script, ``make plots`` run of this revision, ota extracted with
-   capacitance only, other blocks on the schematic).
+   Held-output spectrum at tt, no window (sfdr testbench, CI run of the
+   circuit before ctrl was added, ota extracted with capacitance only,
+   other blocks on the schematic).
 
 7.3 Hold noise density
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -457,4 +460,6 @@ given.
 - The figures of the first hold after RDY are printed by the powerup
   testbench but are not a row of their own.
 - The power-up at 1 MHz is being recorded separately (section 6.3).
+- The held-output spectrum of section 7.2 predates ctrl, because the sfdr
+  run of this revision did not finish within the 30-minute time-out.
 - The output offset is not trimmed (section 5).

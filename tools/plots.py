@@ -63,10 +63,11 @@ def simulate(out, bench, corner, at):
     return folder, result.returncode
 
 
-def simulate_all(out, jobs):
+def simulate_all(out, jobs, skip=()):
     failed = []
+    runs = [run for run in RUNS if run[0] not in skip]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, out, bench, corner, at) for bench, corner, at, _ in RUNS]
+        futures = [pool.submit(simulate, out, bench, corner, at) for bench, corner, at, _ in runs]
         for future in futures:
             folder, code = future.result()
             status = "done" if code == 0 else f"exit {code}"
@@ -161,8 +162,8 @@ def step_settling(out, target):
     save(figure, target)
 
 
-def sfdr_spectrum(out, target):
-    path = wave_file(out, "sfdr", "tt", None, "held.txt")
+def sfdr_spectrum(out, target, held=None):
+    path = Path(held) if held else wave_file(out, "sfdr", "tt", None, "held.txt")
     samples = spectrum.read_samples(path, spectrum.RECORD)
     levels = spectrum.amplitudes(samples)
     fundamental = levels[spectrum.FUNDAMENTAL_BIN]
@@ -248,19 +249,24 @@ def main(argv=None):
     parser.add_argument("--jobs", "-j", type=int, default=3, help="simulations at once")
     parser.add_argument("--no-sim", action="store_true", help="draw from the runs already in --out")
     parser.add_argument("--figures", default="doc", help="folder of the PNGs")
+    parser.add_argument("--held", help="held.txt of another sfdr run, in place of simulating sfdr")
     options = parser.parse_args(argv)
     out = (ROOT / options.out).resolve()
 
+    # A failed run leaves its figure undrawn, and the others are still drawn.
+    errors = 0
     if not options.no_sim:
-        failed = simulate_all(out, options.jobs)
+        failed = simulate_all(out, options.jobs, skip={"sfdr"} if options.held else set())
         if failed:
             print(f"plots: failed runs: {' '.join(failed)}", file=sys.stderr)
-            return 1
+            errors += len(failed)
 
-    errors = 0
     for name, draw in FIGURES:
         try:
-            draw(out, ROOT / options.figures / name)
+            if draw is sfdr_spectrum:
+                draw(out, ROOT / options.figures / name, options.held)
+            else:
+                draw(out, ROOT / options.figures / name)
         except (PlotError, spectrum.SampleError, OSError) as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             errors += 1
