@@ -80,8 +80,14 @@ def simulate_all(out, jobs, skip=()):
 # ============================================================================
 # Reading
 # ============================================================================
-def wave_file(out, bench, corner, at, name):
+def wave_file(out, bench, corner, at, name, run=None):
+    """The wave file of one run; run names it where the bench sweeps conditions."""
     folder = run_folder(out, bench, corner, at)
+    if run:
+        path = folder / "spec" / bench / run / name
+        if not path.is_file():
+            raise PlotError(f"{path}: no such file")
+        return path
     found = sorted(folder.rglob(name))
     if len(found) != 1:
         raise PlotError(f"{folder}: {len(found)} files named {name}, expected one")
@@ -185,7 +191,8 @@ def sfdr_spectrum(out, target, held=None):
 def hold_noise(out, target):
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for corner in ["tt", "ss_hot"]:
-        path = wave_file(out, "hold_loop", corner, None, "noise_density.txt")
+        # hold_loop also runs the noise row's 125 C conditions, and the plain corner is drawn
+        path = wave_file(out, "hold_loop", corner, None, "noise_density.txt", run=corner)
         data = read_columns(path, ["frequency", "noise1.onoise_spectrum"])
         axes.loglog(data["frequency"], data["noise1.onoise_spectrum"] * 1e9, label=corner)
     axes.axvline(1e6, color="k", linewidth=0.7, linestyle="--")
