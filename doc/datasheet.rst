@@ -418,11 +418,11 @@ before ctrl was added, which gave 89.7 dBc and 7.65 mW.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The density below is the differential output noise of the hold
-configuration from .noise at tt (27 C, 1.8 V) and at ss_hot (125 C, 1.71 V). The noise
-estimate integrates it from 1 MHz (dashed line), because the top plates are
-reset in every track, and adds the sampled 2kT/(beta Cs) (Ocosh circuit
-design, section 5). ngspice has no periodic noise analysis, so this is an
-estimate.
+configuration from .noise at tt (27 C, 1.8 V) and at ss_hot (125 C,
+1.71 V). The noise estimate integrates it from 1 MHz (dashed line), because
+the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
+(Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
+so this is an estimate.
 
 .. figure:: hold_noise.png
    :width: 90 %
