@@ -367,9 +367,33 @@ being recorded separately, and its figures will be added to this section.
 ~~~~~~~~~~~~~~~~~~~
 
 The curve below is the powerup testbench at tt with a 10 ns supply ramp from
-0 V, every node at 0 V at the start. It shows VDD, EN_BIAS, RUN and RDY and
-the two outputs. Before RUN the outputs sit joined by the output reset, and
-they follow the full-scale square-wave input once the phases run.
+0 V, every node at 0 V at the start, and PD released 50 ns after the ramp.
+It shows VDD, EN_BIAS, RUN and RDY and the two outputs. Before RUN the
+outputs are joined by the output reset at a common mode near 0.3 V. Once the
+phases run, the common mode moves to VCM within a few cycles and the outputs
+follow the full-scale square-wave input.
+
+The figures of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (powerup, tt, tramp 10 ns)
+     - Value
+   * - RDY after PD falls
+     - 690.4 ns
+   * - Hold error of the first hold after RDY
+     - 0.0075 % FS
+   * - Output CM error in that hold
+     - 10.2 mV
+   * - Hold error of the first hold 1.5 us after VDD is up (startup row)
+     - 0.0073 % FS
+
+In the step runs of the same ``make plots`` run, RDY rose 670.4 to 670.6 ns
+after PD fell at every corner, and the output CM error in the three judged
+holds after RDY was 4.4 to 13.1 mV, against up to 50 mV when the clocks were
+released together with the bias.
 
 .. figure:: powerup.png
    :width: 90 %
@@ -395,7 +419,39 @@ drawn, because the error has no meaning in track.
 
    Hold error against time at every corner (step testbench, ``make plots``
    run of this revision, ota extracted with capacitance only, other blocks
-   on the schematic).
+   on the schematic, ctrl in transistors).
+
+The hold errors of that run are listed below. They are the hold_error
+figure of each corner, with ctrl in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (step)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Hold error, 18 to 24.5 ns (% FS)
+     - 0.0075
+     - 0.0209
+     - 0.0077
+     - 0.0089
+     - 0.0142
+   * - Error at 10 ns (% FS)
+     - 0.079
+     - 1.47
+     - 0.349
+     - 0.0106
+     - 0.0232
+   * - Switch stress (V)
+     - 1.8523
+     - 1.7615
+     - 1.7672
+     - 1.9405
+     - 1.9307
 
 7.2 Held-output spectrum
 ~~~~~~~~~~~~~~~~~~~~~~~~
