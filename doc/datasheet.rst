@@ -392,8 +392,9 @@ The figures of the same run are listed below.
 
 In the step runs of the same ``make plots`` run, RDY rose 670.4 to 670.6 ns
 after PD fell at every corner, and the output CM error in the three judged
-holds after RDY was 4.4 to 13.1 mV, against up to 50 mV when the clocks were
-released together with the bias.
+holds after RDY was 4.4 to 13.1 mV. In the CI run of the circuit before
+ctrl was added, which released the clocks together with the bias, it was up
+to 50.3 mV.
 
 .. figure:: powerup.png
    :width: 90 %
