@@ -150,11 +150,14 @@ alter iinjn acmag = 0
 noise v(outp,outn) vinjp dec 20 1e3 10e9
 let noise_hold_uv = 1e6*onoise_total
 
-* noise1 is the spectrum of the first .noise run, as no earlier analysis
-* here is a .noise.
+* The spectrum is the plot made just before the totals. It is reached with
+* setplot previous, because a transient op inside .noise uses up a plot
+* number, so its name is not always noise1.
 set wr_singlescale
 set wr_vecnames
-wrdata noise_density.txt noise1.onoise_spectrum
+setplot previous
+wrdata noise_density.txt onoise_spectrum
+setplot next
 print noise_hold_uv
 set nhv = "$&noise_hold_uv"
 

@@ -63,9 +63,9 @@ def simulate(out, bench, corner, at):
     return folder, result.returncode
 
 
-def simulate_all(out, jobs, skip=()):
+def simulate_all(out, jobs, skip=(), only=None):
     failed = []
-    runs = [run for run in RUNS if run[0] not in skip]
+    runs = [run for run in RUNS if run[0] not in skip and (not only or run[0] in only)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(simulate, out, bench, corner, at) for bench, corner, at, _ in runs]
         for future in futures:
@@ -257,13 +257,15 @@ def main(argv=None):
     parser.add_argument("--no-sim", action="store_true", help="draw from the runs already in --out")
     parser.add_argument("--figures", default="doc", help="folder of the PNGs")
     parser.add_argument("--held", help="held.txt of another sfdr run, in place of simulating sfdr")
+    parser.add_argument("--only", nargs="+", help="simulate these benches alone")
     options = parser.parse_args(argv)
     out = (ROOT / options.out).resolve()
 
     # A failed run leaves its figure undrawn, and the others are still drawn.
     errors = 0
     if not options.no_sim:
-        failed = simulate_all(out, options.jobs, skip={"sfdr"} if options.held else set())
+        failed = simulate_all(out, options.jobs, skip={"sfdr"} if options.held else set(),
+                              only=options.only)
         if failed:
             print(f"plots: failed runs: {' '.join(failed)}", file=sys.stderr)
             errors += len(failed)
