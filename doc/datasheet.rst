@@ -481,6 +481,13 @@ the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
 (Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
 so this is an estimate.
 
+Note that in these runs the .noise operating point failed gmin and source
+stepping and was found by a transient operating point. Their integrated
+noise is about 40 % below the CI run of the circuit before ctrl was added
+(noise_hold_uv 62.5 against 172.0 uV at ss_hot, where the CI run found its
+operating point by gmin stepping). The curve is therefore shown for its
+shape only and is not a figure of this revision (section 8).
+
 .. figure:: hold_noise.png
    :width: 90 %
 
@@ -519,4 +526,9 @@ given.
 - The power-up at 1 MHz is being recorded separately (section 6.3).
 - The held-output spectrum of section 7.2 predates ctrl, because the sfdr
   run of this revision did not finish within the 30-minute time-out.
+- With ctrl in the circuit, the .noise operating point of hold_loop fails
+  gmin and source stepping at tt and ss_hot and falls back to a transient
+  operating point. The noise estimate then reads 125 to 132 uV, against
+  201 to 211 uV in the CI run before ctrl was added. The noise figures of
+  this revision are not used here until that operating point is explained.
 - The output offset is not trimmed (section 5).
