@@ -526,9 +526,9 @@ given.
 - The power-up at 1 MHz is being recorded separately (section 6.3).
 - The held-output spectrum of section 7.2 predates ctrl, because the sfdr
   run of this revision did not finish within the 30-minute time-out.
-- With ctrl in the circuit, the .noise operating point of hold_loop fails
-  gmin and source stepping at tt and ss_hot and falls back to a transient
-  operating point. The noise estimate then reads 125 to 132 uV, against
+- In this revision the .noise operating point of hold_loop fails gmin and
+  source stepping at tt and ss_hot and falls back to a transient operating
+  point, which the CI run before ctrl was added never needed. The noise estimate then reads 125 to 132 uV, against
   201 to 211 uV in the CI run before ctrl was added. The noise figures of
   this revision are not used here until that operating point is explained.
 - The output offset is not trimmed (section 5).
