@@ -121,8 +121,10 @@ subcircuit. Every logic pin is 1.8 V CMOS.
 3.1 Sample period
 ~~~~~~~~~~~~~~~~~
 
-One period is laid out below, with t0 at the falling edge of CLK. The next
-stage must sample OUTP and OUTN inside the hold window.
+One period is laid out below, with t0 at the falling edge of CLK. The times
+of the phase edges are the design targets of clkgen, and the hold window is
+the one that the hold_error row judges. The next stage must sample OUTP and
+OUTN inside the hold window.
 
 .. list-table::
    :header-rows: 1
