@@ -3,7 +3,6 @@
 # plots.py  datasheet curves from signoff sim runs
 # ============================================================================
 import argparse
-import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,19 +21,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CONFIG = "signoff/ocosh.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-FULL_SCALE = 1.2
 HOLD_LIMIT_MV = 1.2
 POWERUP_CORNER = "tt"
 POWERUP_RAMP = "1e-8"
 
 # ---- runs ----
-#  bench       corner         --at             wave file
+#  bench        corner          --at
 RUNS = [
-    ("sfdr",      "tt",           None,                       "held.txt"),
-    *[("step",    corner,         None,                       "step_wave.txt") for corner in CORNERS],
-    ("hold_loop", "tt",           None,                       "noise_density.txt"),
-    ("hold_loop", "ss_hot",       None,                       "noise_density.txt"),
-    ("powerup",   POWERUP_CORNER, f"tramp={POWERUP_RAMP}",    "powerup_wave.txt"),
+    ("sfdr",      "tt",           None),
+    *[("step",    corner,         None) for corner in CORNERS],
+    ("hold_loop", "tt",           None),
+    ("hold_loop", "ss_hot",       None),
+    ("powerup",   POWERUP_CORNER, f"tramp={POWERUP_RAMP}"),
 ]
 
 
@@ -67,7 +65,7 @@ def simulate_all(out, jobs, skip=(), only=None):
     failed = []
     runs = [run for run in RUNS if run[0] not in skip and (not only or run[0] in only)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, out, bench, corner, at) for bench, corner, at, _ in runs]
+        futures = [pool.submit(simulate, out, bench, corner, at) for bench, corner, at in runs]
         for future in futures:
             folder, code = future.result()
             status = "done" if code == 0 else f"exit {code}"
@@ -149,7 +147,7 @@ def step_settling(out, target):
 
         # error of each judged hold against the input sampled at its edge
         pieces_time, pieces_error = [], []
-        for number, start in enumerate(starts):
+        for start in starts:
             window = (time >= start) & (time <= start + 24.5e-9)
             sampled = np.interp(start, time, data["vin"])
             pieces_time += [(time[window] - starts[0]) * 1e9, [np.nan]]
