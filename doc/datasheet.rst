@@ -483,19 +483,22 @@ the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
 (Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
 so this is an estimate.
 
-Note that in these runs the .noise operating point failed gmin and source
-stepping and was found by a transient operating point. Their integrated
-noise is about 40 % below the CI run of the circuit before ctrl was added
-(noise_hold_uv 62.5 against 172.0 uV at ss_hot, where the CI run found its
-operating point by gmin stepping). The curve is therefore shown for its
-shape only and is not a figure of this revision (section 8).
+Note that the ss_hot curve is not valid. In that run, and in every hold_loop
+run of this revision at 125 C, the .noise operating point failed gmin and
+source stepping and was found by a transient operating point, and the noise
+came out several times lower (noise_hold_uv 62.5 uV at ss_hot against
+172.0 uV in the CI run of the circuit before ctrl was added). The tt run at
+27 C found its operating point by gmin stepping and agrees with that CI run
+(noise_hold_uv 145.2 uV, noise_estimate_uv 176.5 uV). The ss_hot curve is
+kept to show the fault (section 8).
 
 .. figure:: hold_noise.png
    :width: 90 %
 
-   Hold noise density at tt and ss_hot (hold_loop testbench, .noise,
-   ``make plots`` run of this revision, ota extracted with capacitance
-   only, other blocks on the schematic).
+   Hold noise density at tt and ss_hot, the ss_hot curve from a wrong
+   operating point (hold_loop testbench, .noise, ``make plots`` run of this
+   revision, ota extracted with capacitance only, other blocks on the
+   schematic).
 
 8. Not simulated
 ----------------
@@ -529,8 +532,9 @@ given.
 - The held-output spectrum of section 7.2 predates ctrl, because the sfdr
   run of this revision did not finish within the 30-minute time-out.
 - In this revision the .noise operating point of hold_loop fails gmin and
-  source stepping at tt and ss_hot and falls back to a transient operating
-  point, which the CI run before ctrl was added never needed. The noise estimate then reads 125 to 132 uV, against
-  201 to 211 uV in the CI run before ctrl was added. The noise figures of
-  this revision are not used here until that operating point is explained.
+  source stepping at 125 C (tt at 125 C and ss_hot were seen) and falls back
+  to a transient operating point, which the CI run before ctrl was added
+  never needed. The noise estimate then reads 125 to 132 uV, against 201 to
+  211 uV in that CI run, so the noise_estimate row of this revision is not
+  trusted until that operating point is explained.
 - The output offset is not trimmed (section 5).

@@ -191,8 +191,8 @@ def hold_noise(out, target):
     for corner in ["tt", "ss_hot"]:
         # hold_loop also runs the noise row's 125 C conditions, and the plain corner is drawn
         path = wave_file(out, "hold_loop", corner, None, "noise_density.txt", run=corner)
-        data = read_columns(path, ["frequency", "noise1.onoise_spectrum"])
-        axes.loglog(data["frequency"], data["noise1.onoise_spectrum"] * 1e9, label=corner)
+        data = read_columns(path, ["frequency", "onoise_spectrum"])
+        axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, label=corner)
     axes.axvline(1e6, color="k", linewidth=0.7, linestyle="--")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential output noise (nV/rtHz)")
