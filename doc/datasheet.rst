@@ -483,10 +483,10 @@ the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
 (Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
 so this is an estimate.
 
-Note that the ss_hot curve is not valid. In that run, and in every hold_loop
-run of this revision at 125 C, the .noise operating point failed gmin and
-source stepping and was found by a transient operating point, and the noise
-came out several times lower (noise_hold_uv 62.5 uV at ss_hot against
+Note that the ss_hot curve is not valid. In that run, and in the run of tt
+at 125 C and 1.71 V, the .noise operating point failed gmin and source
+stepping and was found by a transient operating point, and the noise came
+out several times lower (noise_hold_uv 62.5 uV at ss_hot against
 172.0 uV in the CI run of the circuit before ctrl was added). The tt run at
 27 C found its operating point by gmin stepping and agrees with that CI run
 (noise_hold_uv 145.2 uV, noise_estimate_uv 176.5 uV). The ss_hot curve is
@@ -532,7 +532,7 @@ given.
 - The held-output spectrum of section 7.2 predates ctrl, because the sfdr
   run of this revision did not finish within the 30-minute time-out.
 - In this revision the .noise operating point of hold_loop fails gmin and
-  source stepping at 125 C (tt at 125 C and ss_hot were seen) and falls back
+  source stepping at 125 C (seen at ss_hot and at tt, 125 C, 1.71 V) and falls back
   to a transient operating point, which the CI run before ctrl was added
   never needed. The noise estimate then reads 125 to 132 uV, against 201 to
   211 uV in that CI run, so the noise_estimate row of this revision is not
