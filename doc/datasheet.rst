@@ -532,9 +532,11 @@ given.
 - The held-output spectrum of section 7.2 predates ctrl, because the sfdr
   run of this revision did not finish within the 30-minute time-out.
 - In this revision the .noise operating point of hold_loop fails gmin and
-  source stepping at 125 C (seen at ss_hot and at tt, 125 C, 1.71 V) and falls back
-  to a transient operating point, which the CI run before ctrl was added
-  never needed. The noise estimate then reads 125 to 132 uV, against 201 to
-  211 uV in that CI run, so the noise_estimate row of this revision is not
-  trusted until that operating point is explained.
+  source stepping at 125 C and falls back to a transient operating point,
+  which the CI run before ctrl was added never needed. The noise estimate
+  of the ``make plots`` run read 132.0 and 132.6 uV at tt (1.71 and 1.89 V)
+  and 125.1 uV at ss_hot and 1.71 V, against 210.8, 209.8 and 202.8 uV in
+  that CI run. Only ss_hot at 1.89 V agreed (201.3 uV). The noise_estimate
+  row of this revision is therefore not trusted until that operating point
+  is explained.
 - The output offset is not trimmed (section 5).
