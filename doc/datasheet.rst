@@ -1,0 +1,542 @@
+.. ==========================================================================
+.. datasheet.rst  Ocosh track-and-hold datasheet
+.. ==========================================================================
+
+Ocosh datasheet
+===============
+
+1. Design
+---------
+
+Ocosh is a 10-bit, 20 MS/s fully differential flip-around track-and-hold for
+the ADC front end of an industrial sensor chip. It is built in SKY130 from
+1.8 V devices only and works from 1.71 to 1.89 V and -40 to 125 C. Full scale
+(FS) is 1.2 Vpp differential, so 0.1 % FS is 1.2 mV.
+
+Each side samples its input onto a 1 pF MIM capacitor through a bootstrapped
+NMOS switch while CLK is high, with the top plate held at VCM. The sample is
+taken at the falling edge of CLK. In hold the same capacitor is flipped around
+the hold amplifier, so the gain is one whatever the capacitor matching. The
+hold amplifier is a folded-cascode first stage and a class-A second stage
+with hybrid compensation: Cc2 runs from each output to the low-impedance
+source of the NMOS cascode, and a small Miller capacitor Cc1 across each
+second stage splits the complex pole pair. Each output drives a 1 pF load.
+
+The main features are listed below.
+
+- Hold error below 0.1 % FS from 18 to 24.5 ns after a full-scale step, at
+  every corner.
+- Bootstrapped input switches in switched isolated p-wells, with no device
+  terminal pair beyond the 1.95 V rating of the 1.8 V devices.
+- Switched-capacitor output CMFB and a continuous-time first-stage CM loop.
+- Constant-gm and threshold bias references with their own start-up.
+- A power-up sequencer (ctrl) that enables the bias first, releases the
+  clocks a fixed number of cycles later and raises RDY once the held samples
+  are valid.
+- No trim.
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - ota
+     - Hold amplifier with hybrid compensation, first-stage CM loop and
+       first-stage reset, drawn and simulated from its extracted layout
+   * - cmfb
+     - Switched-capacitor output CMFB with a PARK preset
+   * - bias
+     - Constant-gm and threshold references, enabled by EN_BIAS
+   * - bootsw
+     - Bootstrapped input switch, one a side
+   * - clkgen
+     - Non-overlapping P1, P1E, P2, their complements and PARK, released by RUN
+   * - ctrl
+     - Power-up sequencer, SystemVerilog placed and routed on sky130hd
+       standard cells
+
+The circuit is described in *Ocosh circuit design* and the sequencer in
+*Ocosh power-up sequencer*. The drawn hold amplifier is shown below.
+
+.. figure:: ota_layout.png
+   :width: 60 %
+
+   The ota layout, 175 by 203 um, drawn by the layout script and rendered
+   from its GDS in KLayout by the snapshot script (drawn layout, not a
+   simulation).
+
+2. Pins
+-------
+
+The pins of the top level are listed below in the order of the ocosh
+subcircuit. Every logic pin is 1.8 V CMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+   * - VSS
+     - supply
+     - Ground, also the substrate
+   * - INP
+     - input
+     - Positive input, VCM +-0.3 V
+   * - INN
+     - input
+     - Negative input, VCM +-0.3 V
+   * - VCM
+     - input
+     - Common-mode reference, 0.9 V, decoupled on chip by 2.2 pF
+   * - CLK
+     - input
+     - Sample clock, 1 to 20 MHz, high for track. The sample is taken at
+       its falling edge.
+   * - PD
+     - input
+     - Power-down, active high and asynchronous. High turns the bias off,
+       parks the phases and clears RDY.
+   * - OUTP
+     - output
+     - Positive held output, 1 pF load
+   * - OUTN
+     - output
+     - Negative held output, 1 pF load
+   * - RDY
+     - output
+     - High when the held samples are valid, driven straight from a
+       flip-flop of ctrl
+
+3. Timing
+---------
+
+3.1 Sample period
+~~~~~~~~~~~~~~~~~
+
+One period is laid out below, with t0 at the falling edge of CLK. The times
+of the phase edges are the design targets of clkgen, and the hold window is
+the one that the hold_error row judges. The next stage must sample OUTP and
+OUTN inside the hold window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Time after t0 (ns)
+     - Event
+   * - 0
+     - CLK falls
+   * - 0.5 at most
+     - P1E falls and opens the top-plate switches and both resets, so the
+       sample is taken
+   * - 0.2 to 0.4 later
+     - P1 falls and opens the input switches
+   * - 0.3 or more later
+     - P2 rises, and the amplifier slews and settles
+   * - 18 to 24.5
+     - Hold window, in which the hold error is below 0.1 % FS
+   * - 25
+     - CLK rises and P2 falls, then P1 and P1E rise after the non-overlap,
+       which leaves about 24 ns of track
+
+The phases are drawn below for one period at 20 MHz. The edges near t0 and
+25 ns are spread out to be seen, and the rest is to scale.
+
+::
+
+   CLK     ----------\_______________________________________/------------------------------------------
+   P1E     -----------\________________________________________/----------------------------------------
+   P1      ------------\_______________________________________/----------------------------------------
+   P2      ______________/-----------------------------------\__________________________________________
+   window                                         [=========]
+   ns                0                            18         25                                      50
+
+RDY changes only at a rising edge of CLK, after power-up (section 3.2), and
+falls at once when PD is asserted.
+
+3.2 Power-up sequence
+~~~~~~~~~~~~~~~~~~~~~
+
+Every register of ctrl clocks on the rising edge of CLK. After PD falls,
+EN_BIAS, RUN and RDY rise at the rising CLK edges counted below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Output
+     - Rising edge after PD falls
+     - Effect
+   * - EN_BIAS
+     - 2
+     - The bias starts. Two edges pass the PD release through the
+       synchroniser.
+   * - RUN
+     - 12
+     - clkgen leaves its park state and PARK falls, 10 cycles after EN_BIAS
+       (500 ns at 20 MHz)
+   * - RDY
+     - 14
+     - Held samples are valid, 2 cycles after RUN
+
+The sequence is drawn below at 20 MHz, with PD released 30 ns after the
+start as in the step testbench. The edge row counts rising CLK edges after
+PD falls, and P1, P1E and P2 are shown at clkgen's outputs.
+
+::
+
+   CLK      ---\__/--\__/--\__/-- ... ___/--\__/--\__/--\__/--\__/--\_
+   PD       ----\________________ ... ________________________________
+   EN_BIAS  ____________/-------- ... --------------------------------
+   RUN      _____________________ ... _________/----------------------
+   P1, P1E  --------------------- ... ------------\__/--\__/--\__/--\_
+   P2       _____________________ ... ____________/--\__/--\__/--\__/-
+   RDY      _____________________ ... _____________________/----------
+   edge           1     2     3          11    12    13    14    15
+   ns             50    100   150        550   600         700
+
+The first hold after RDY starts at the falling CLK edge at 725 ns.
+
+4. Electrical characteristics
+-----------------------------
+
+The conditions are the five corners of the specification, listed below. The
+passives are the PDK's high or low resistor and capacitor corners. A row
+that names other conditions (125 C for the noise estimate, the ramp time of
+the power-up test, the tone of the rejection tests, mismatch samples) runs
+each of them at each of its corners. Note that at 125 C ff_cold runs the same
+conditions as ff_hot, and ss_cold the same as ss_hot, so a tie between them
+is named by the first in the run's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.89
+     - 125
+     - low
+
+The table below holds every row of the specification and the project's own
+rows (marked own), each with the specification's limit or the project's own.
+It is generated from one sign-off run, named in its first lines and in the
+Run column, by the characteristics script (``make characteristics``). The
+worst value is the largest for a row with an upper limit and the smallest for
+a row with a lower limit. For a row with both limits it is the value farthest
+outside or nearest to either limit, and the Worst at column names that limit.
+The typical value is the tt value, or the range of the tt values where the row
+runs several conditions or mismatch samples at tt. A row with no figure in
+the run is printed as not measured.
+
+The Source column says what was simulated. The whole-circuit testbenches run
+the ota from its capacitance-only extraction and every other block from its
+schematic with estimated wire loads, and ctrl in transistors from the gate
+netlist of the flow's synthesis. ctrl's own timing rows come from the
+testbench of its gate netlist, its logic rows from the RTL and its flow rows
+from the routed layout. The model rows (noise, model_agreement, sfdr_model)
+come from the Python model of error, settling and noise.
+
+.. include:: characteristics.inc
+
+Note that the table in this revision is generated from the last whole
+sign-off of the circuit before ctrl was added. Its rows of ctrl, of the logic
+and of the flow therefore show not measured or are missing from that report,
+and its whole-circuit figures come from benches that released the clocks
+together with the bias. The table will be regenerated from the next CI run.
+
+The drawn ota is also signed off alone. In the same CI run its DRC (KLayout
+and Magic), LVS (netgen) and extraction passed, and its own row ota_dc_gain
+read 75.5 dB at worst (ff_hot, 20 uA testbench bias) against 66 dB. The cell
+is 175 by 203 um with 3,770 fF of wiring capacitance.
+
+5. Output offset over mismatch
+------------------------------
+
+The output offset is not trimmed. The step_offset testbench settles two
+300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled errors
+as the offset. The figures below come from eight fixed-seed mismatch samples
+at each corner, in the CI run of the circuit before ctrl was added, with the
+ota extracted (Ocosh circuit design, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Mean (mV)
+     - Standard deviation (mV)
+     - Range (mV)
+     - hold_error_nooffset worst (% FS)
+   * - tt
+     - -0.18
+     - 2.35
+     - -4.21 to +2.65
+     - 0.0091
+   * - ss_cold
+     - -0.18
+     - 2.35
+     - -4.28 to +2.64
+     - 0.0099
+   * - ff_hot
+     - -0.17
+     - 2.35
+     - -4.13 to +2.68
+     - 0.0156
+
+The offset is about 2.4 mV rms (0.2 % FS). It is outside the hold_error
+row, which runs without mismatch, and the hold error less the offset is the
+own row hold_error_nooffset. The same seeds give nearly the same offsets at
+every corner, because the mismatch sits in the same devices.
+
+6. Power-up and power-down
+--------------------------
+
+6.1 Power-down
+~~~~~~~~~~~~~~
+
+While PD is high every register of ctrl is cleared, so EN_BIAS, RUN and RDY
+are low. The bias takes its power-down from the inverse of EN_BIAS and turns
+every branch off. clkgen takes its power-down from the inverse of RUN and
+parks the phases with P1 low, P1E high, P2 low and PARK high. The output
+reset then joins OUTP and OUTN, and the CMFB holds its sense capacitors at
+VCM - VBCM, so the loop starts balanced when the clocks are released. PD acts
+at once, asynchronously, and RDY falls with it.
+
+6.2 Power-up
+~~~~~~~~~~~~
+
+After VDD is up, PD is released. Its fall passes a two-stage synchroniser,
+whose second stage is EN_BIAS, so EN_BIAS rises at the second rising CLK edge.
+A PD edge close to a clock edge can shift the whole sequence by one cycle but
+cannot upset the count. The bias and the ota's internal levels settle with
+the phases still parked. RUN rises 10 cycles after EN_BIAS and releases
+clkgen and PARK at a rising CLK edge, so the clocks begin with a whole track
+phase. RDY rises 2 cycles after RUN, at the 14th rising CLK edge after PD
+falls, which is 650 to 700 ns after PD falls at 20 MHz.
+
+The first valid hold starts at the first falling CLK edge after RDY rises,
+and its output is valid in the hold window of section 3.1. The step, sfdr,
+power-up and rejection testbenches judge only holds that start after RDY.
+With the clocks parked, the ota's VBCM settles to 0.1 mV of its final level
+459 ns after EN_BIAS at ss_hot, the slowest corner, and the bias current
+within 190 ns at every corner, which sets RUN at 10 cycles (500 ns at
+20 MHz).
+
+6.3 Clock range
+~~~~~~~~~~~~~~~
+
+CLK may run from 1 to 20 MHz. The sequence is counted in clock cycles, so
+the time from EN_BIAS to RUN grows as the clock slows (500 ns at 20 MHz and
+10 us at 1 MHz) and is never shorter than the settling that it covers. RDY
+therefore keeps its meaning over the whole range. A power-up run at 1 MHz is
+being recorded separately, and its figures will be added to this section.
+
+6.4 Power-up record
+~~~~~~~~~~~~~~~~~~~
+
+The curve below is the powerup testbench at tt with a 10 ns supply ramp from
+0 V, every node at 0 V at the start, and PD released 50 ns after the ramp.
+It shows VDD, EN_BIAS, RUN and RDY and the two outputs. Before RUN the
+outputs are joined by the output reset at a common mode near 0.3 V. Once the
+phases run, the common mode moves to VCM within a few cycles and the outputs
+follow the full-scale square-wave input.
+
+The figures of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (powerup, tt, tramp 10 ns)
+     - Value
+   * - RDY after PD falls
+     - 690.4 ns
+   * - Hold error of the first hold after RDY
+     - 0.0075 % FS
+   * - Output CM error in that hold
+     - 10.2 mV
+   * - Hold error of the first hold 1.5 us after VDD is up (startup row)
+     - 0.0073 % FS
+
+In the step runs of the same ``make plots`` run, RDY rose 670.4 to 670.6 ns
+after PD fell at every corner, and the output CM error in the three judged
+holds after RDY was 4.4 to 13.1 mV. In the CI run of the circuit before
+ctrl was added, which released the clocks together with the bias, it was up
+to 50.3 mV.
+
+.. figure:: powerup.png
+   :width: 90 %
+
+   Power-up at tt, tramp 10 ns (powerup testbench, ``make plots`` run of
+   this revision, ota extracted with capacitance only, other blocks on the
+   schematic, ctrl in transistors from its gate netlist).
+
+7. Typical curves
+-----------------
+
+7.1 Step settling
+~~~~~~~~~~~~~~~~~
+
+The curve below shows the held output less the sampled input over the three
+judged holds of the step testbench, the first three after RDY, at every
+corner. Each hold follows a 1.2 V differential step, and the grey bands are
+the hold windows. The dashed lines are the 0.1 % FS limit. Only the holds are
+drawn, because the error has no meaning in track.
+
+.. figure:: step_settling.png
+   :width: 90 %
+
+   Hold error against time at every corner (step testbench, ``make plots``
+   run of this revision, ota extracted with capacitance only, other blocks
+   on the schematic, ctrl in transistors).
+
+The hold errors of that run are listed below. They are the hold_error
+figure of each corner, with ctrl in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (step)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Hold error, 18 to 24.5 ns (% FS)
+     - 0.0075
+     - 0.0209
+     - 0.0077
+     - 0.0089
+     - 0.0142
+   * - Error at 10 ns (% FS)
+     - 0.079
+     - 1.47
+     - 0.349
+     - 0.0106
+     - 0.0232
+   * - Switch stress (V)
+     - 1.8523
+     - 1.7615
+     - 1.7672
+     - 1.9405
+     - 1.9307
+
+7.2 Held-output spectrum
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spectrum below is taken from the 64 held samples of the sfdr testbench
+at tt, read 18 ns after each hold edge, with a full-scale sine at 31/64 of
+20 MS/s. The dashed line is the specification's 60 dBc. The sfdr run of this
+revision did not finish within the 30-minute time-out of ``signoff sim`` on
+a loaded machine, so the samples come from the last CI run of the circuit
+before ctrl was added, which gave 89.7 dBc and 7.65 mW.
+
+.. figure:: sfdr_spectrum.png
+   :width: 90 %
+
+   Held-output spectrum at tt, no window (sfdr testbench, CI run of the
+   circuit before ctrl was added, ota extracted with capacitance only,
+   other blocks on the schematic).
+
+7.3 Hold noise density
+~~~~~~~~~~~~~~~~~~~~~~
+
+The density below is the differential output noise of the hold
+configuration from .noise at tt (27 C, 1.8 V) and at ss_hot (125 C,
+1.71 V). The noise estimate integrates it from 1 MHz (dashed line), because
+the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
+(Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
+so this is an estimate.
+
+Note that the ss_hot curve is not valid. In that run, and in the run of tt
+at 125 C and 1.71 V, the .noise operating point failed gmin and source
+stepping and was found by a transient operating point, and the noise came
+out several times lower (noise_hold_uv 62.5 uV at ss_hot against
+172.0 uV in the CI run of the circuit before ctrl was added). The tt run at
+27 C found its operating point by gmin stepping and agrees with that CI run
+(noise_hold_uv 145.2 uV, noise_estimate_uv 176.5 uV). The ss_hot curve is
+kept to show the fault (section 8).
+
+.. figure:: hold_noise.png
+   :width: 90 %
+
+   Hold noise density at tt and ss_hot, the ss_hot curve from a wrong
+   operating point (hold_loop testbench, .noise, ``make plots`` run of this
+   revision, ota extracted with capacitance only, other blocks on the
+   schematic).
+
+8. Not simulated
+----------------
+
+The items below were not simulated, or are not yet judged, for the reasons
+given.
+
+- The specification's noise row, model_agreement and the stretch row
+  sfdr_model are judged on the Python model, which is not built yet, so they
+  are not measured. The project's own noise_estimate row stands in for the
+  noise until then and is an estimate from .noise, not a periodic noise
+  analysis, which ngspice does not have.
+- cmfb, bias, bootsw, clkgen and the top level are not drawn. They are
+  simulated from the schematic with estimated wire loads, and only the ota
+  is extracted, with capacitance only.
+- ctrl is placed and routed, but the whole-circuit testbenches simulate its
+  gate netlist without the routing parasitics. The flow times ctrl at ss,
+  100 C, 1.60 V and at ff, -40 C, 1.95 V, because the PDK holds no Liberty at
+  125 C.
+- SFDR and power are judged at tt only, as the specification sets them, and
+  the rejection rows at tt with eight mismatch samples. Records longer than
+  64 samples are left to the model.
+- At ff with high passives, -40 C, a crossing outside the five corners, the
+  first hold after PD fell drove the output CM to 1.8 V and the input switch
+  saw 1.960 V gate to source against the 1.95 V rating (Ocosh design review,
+  RV-1 and R3-3). That run was made before ctrl held the phases and PARK
+  until the bias settles, and it has not been repeated since.
+- The figures of the first hold after RDY are printed by the powerup
+  testbench but are not a row of their own.
+- The power-up at 1 MHz is being recorded separately (section 6.3).
+- The held-output spectrum of section 7.2 predates ctrl, because the sfdr
+  run of this revision did not finish within the 30-minute time-out.
+- In this revision the .noise operating point of hold_loop fails gmin and
+  source stepping at 125 C and falls back to a transient operating point,
+  which the CI run before ctrl was added never needed. The noise estimate
+  of the ``make plots`` run read 132.0 and 132.6 uV at tt (1.71 and 1.89 V)
+  and 125.1 uV at ss_hot and 1.71 V, against 210.8, 209.8 and 202.8 uV in
+  that CI run. Only ss_hot at 1.89 V agreed (201.3 uV). The noise_estimate
+  row of this revision is therefore not trusted until that operating point
+  is explained.
+- The output offset is not trimmed (section 5).
