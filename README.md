@@ -45,7 +45,7 @@ The top-level ports are listed below.
 | OUTP, OUTN | output | held output, valid from 18 to 24.5 ns after the falling edge of CLK |
 | RDY | output | high from the 14th rising CLK edge after PD falls; every hold that begins after it is valid |
 
-The circuit is described in *Ocosh circuit design*, its review in *Ocosh design review*, the
+The circuit is described in *Ocosh circuit design*, the sequencer in *Ocosh power-up sequencer*, its review in *Ocosh design review*, the
 failures met on the way in *Ocosh design failures*, and the crossing runs in *Ocosh
 crossings* (all under `doc/`). The datasheet, *Ocosh datasheet*, gives the pins, timing, power-up sequence and electrical characteristics, with its table made by `make characteristics` and its curves by `make plots`. The drawn hold amplifier is shown below (`doc/ota_layout.png`,
 from the GDS that `make layout` writes).
@@ -108,6 +108,9 @@ corner) and on `signoff/ota.toml` (the drawn ota: DRC, LVS, extraction and its o
 prints `signoff/pending`. The CI job took 55 minutes on 8 cores (CI run), over its 30-minute
 aim (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
 `make crossings` reruns the crossing benches outside CI and rewrites `doc/crossings.rst`.
+`make logic-bench` runs ctrl's Icarus testbenches, `make flow` its OpenROAD flow, and
+`make ctrl-spice` copies the flow's gate netlist to `netlist/ctrl.spice`. `make plots` remakes
+the datasheet's curves and `make characteristics` its table from a sign-off run.
 While designing, one bench runs at one corner with
 `signoff sim signoff/ocosh.toml BENCH --corner tt`.
 
@@ -121,7 +124,9 @@ The project needs the tools below.
 | ngspice (45 here) | every simulation |
 | SKY130 PDK under `$PDK_ROOT` | device models, DRC decks and Magic's technology |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the ota, run by `signoff` |
-| Python 3 with numpy, gdstk and pytest (`requirements.txt`) | `layout/ota.py`, `benches/spectrum.py`, `tools/`, `char/run.py` and the tests |
+| Python 3 with numpy, gdstk, matplotlib and pytest (`requirements.txt`) | `layout/ota.py`, `benches/spectrum.py`, `model/`, `tools/`, `char/run.py` and the tests |
+| Icarus Verilog (`iverilog`, `vvp`) | ctrl's logic testbenches |
+| Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd) | ctrl's synthesis, placement, routing and timing (`flow/run.sh`) |
 | GNU make and patch | the targets above; `signoff` plants the faults with patch |
 
 `signoff` decides whether the design is done. Its last line is the verdict, and only
@@ -134,7 +139,9 @@ The project is laid out as below.
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one hand-written subcircuit a block: ota, cmfb, bias, bootsw, clkgen, and the top level ocosh |
+| `netlist/` | one hand-written subcircuit a block: ota, cmfb, bias, bootsw, clkgen, and the top level ocosh; `ctrl.spice` is generated from the flow's synthesis |
+| `rtl/` | `ctrl.sv`, the power-up sequencer |
+| `flow/` | the OpenROAD flow script, configuration, constraints and timing script of ctrl |
 | `layout/` | `ota.py`, the gdstk script that draws the ota, and `snapshot.py`, which renders `doc/ota_layout.png` |
 | `benches/` | ngspice testbenches, their shared include files, and `spectrum.py`, the SFDR measurement |
 | `signoff/` | `ocosh.toml` (benches, the project's own rows and the planted circuit fault), `ota.toml` (the drawn ota, its bench and the planted layout fault), the locked `ocosh.limits.toml` and `ota.limits.toml`, and `pending` |
@@ -142,6 +149,6 @@ The project is laid out as below.
 | `char/` | decks and script that make the gm/ID, inverter and switch tables, and the tables |
 | `model/` | the model of hold error, settling, noise and SFDR, and `run.py`, its bench at each corner |
 | `tests/` | tests of the project's own measurements and tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `tools/` | `cputime.py` (CPU seconds per simulated microsecond of each sign-off run) and `crossings.py` (the crossing runs and their tables) |
-| `doc/` | circuit design, design review, design failures, crossings and the layout picture |
+| `tools/` | `cputime.py` (CPU seconds per simulated microsecond of each sign-off run), `crossings.py` (the crossing runs and their tables), `ctrl_spice.py` (ctrl's gate netlist as SPICE), `characteristics.py` and `plots.py` (the datasheet's table and curves) |
+| `doc/` | datasheet, circuit design, power-up sequencer, design review, design failures, crossings, and the PNG curves and layout picture |
 | `.ci/run` | the CI job |
