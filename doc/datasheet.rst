@@ -362,8 +362,13 @@ within 190 ns at every corner, which sets RUN at 10 cycles (500 ns at
 CLK may run from 1 to 20 MHz. The sequence is counted in clock cycles, so
 the time from EN_BIAS to RUN grows as the clock slows (500 ns at 20 MHz and
 10 us at 1 MHz) and is never shorter than the settling that it covers. RDY
-therefore keeps its meaning over the whole range. A power-up run at 1 MHz is
-being recorded separately, and its figures will be added to this section.
+therefore keeps its meaning over the whole range. The powerup testbench was
+run once at 1 MHz (ss_hot, tramp 10 ns, ``signoff sim`` with period 1 us,
+ota extracted, ctrl in transistors): RDY rose 13.94 us after PD fell, and
+the first hold after it was within 0.0065 % FS with 11.3 mV of output CM
+error. At that clock the startup row's sample, 1.5 us after the supply is
+up, comes before RDY and is not valid (50 % FS in that run). Below about
+10 MHz only the holds after RDY are valid.
 
 6.4 Power-up record
 ~~~~~~~~~~~~~~~~~~~
@@ -506,11 +511,9 @@ kept to show the fault (section 8).
 The items below were not simulated, or are not yet judged, for the reasons
 given.
 
-- The specification's noise row, model_agreement and the stretch row
-  sfdr_model are judged on the Python model, which is not built yet, so they
-  are not measured. The project's own noise_estimate row stands in for the
-  noise until then and is an estimate from .noise, not a periodic noise
-  analysis, which ngspice does not have.
+- The noise rows are estimates from .noise and kT/C, not a periodic noise
+  analysis, which ngspice does not have. The model's SFDR leaves out charge
+  injection, clock feedthrough and the CMFB, so it is an upper bound.
 - cmfb, bias, bootsw, clkgen and the top level are not drawn. They are
   simulated from the schematic with estimated wire loads, and only the ota
   is extracted, with capacitance only.
@@ -521,16 +524,15 @@ given.
 - SFDR and power are judged at tt only, as the specification sets them, and
   the rejection rows at tt with eight mismatch samples. Records longer than
   64 samples are left to the model.
-- At ff with high passives, -40 C, a crossing outside the five corners, the
-  first hold after PD fell drove the output CM to 1.8 V and the input switch
-  saw 1.960 V gate to source against the 1.95 V rating (Ocosh design review,
-  RV-1 and R3-3). That run was made before ctrl held the phases and PARK
-  until the bias settles, and it has not been repeated since.
-- The figures of the first hold after RDY are printed by the powerup
-  testbench but are not a row of their own.
-- The power-up at 1 MHz is being recorded separately (section 6.3).
-- The held-output spectrum of section 7.2 predates ctrl, because the sfdr
-  run of this revision did not finish within the 30-minute time-out.
+- The crossings outside the five corners (Ocosh crossings) were run on the
+  circuit before ctrl was added. Of them only the step testbench at ff with
+  high passives, -40 C, both supply ends, was repeated with ctrl, because
+  there the first hold after PD had driven the input switch to 1.960 V
+  against the 1.95 V rating (Ocosh design review, RV-1). With ctrl it reads
+  1.7612 V at 1.71 V and 1.9405 V at 1.89 V (``signoff sim`` of the crossing
+  configuration).
+- The clock range is judged at 20 MHz by every row and at 1 MHz by one
+  power-up run (section 6.3). Other clock rates were not simulated.
 - In this revision the .noise operating point of hold_loop fails gmin and
   source stepping at 125 C and falls back to a transient operating point,
   which the CI run before ctrl was added never needed. The noise estimate

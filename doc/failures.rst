@@ -333,7 +333,11 @@ circuit, hold_loop's .noise at tt, 125 C and 1.89 V fell from 209.8 to
 132.6 uV, while the loop gain, its crossover and the phase margin agreed to
 five digits. The per-device list showed the same devices with contributions
 up to 2.7 times smaller, and the separate circuit's own devices contributed
-nothing, so the noise analysis itself was disturbed by the extra circuit.
+nothing. The log showed why: the operating point of the .noise runs failed
+gmin and source stepping with ctrl parked in the separate circuit, and
+came from a transient operating point instead, which left the
+noise analysis with a different solution.
 The model's own hold deck, which has no such circuit, gave 210.2 uV. With
-the whole circuit's supply and VCM set to 0 V after its transient, hold_loop
-reads 209.8 uV again, so the AC benches now do that.
+the whole circuit's supply and VCM set to 0 V after its transient, gmin
+stepping alone finds the operating point and hold_loop reads 209.8 uV again,
+so the AC benches now do that.
