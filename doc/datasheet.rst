@@ -289,8 +289,8 @@ is 175 by 203 um with 3,770 fF of wiring capacitance.
 The output offset is not trimmed. The step_offset testbench settles two
 300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled errors
 as the offset. The figures below come from eight fixed-seed mismatch samples
-at each corner, in the CI run of the circuit before ctrl was added, with the
-ota extracted (Ocosh circuit design, section 6).
+at each corner, in the CI run, with the ota extracted and ctrl in the
+circuit (Ocosh circuit design, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -304,18 +304,18 @@ ota extracted (Ocosh circuit design, section 6).
    * - tt
      - -0.18
      - 2.35
-     - -4.21 to +2.65
+     - -4.21 to +2.64
      - 0.0091
    * - ss_cold
      - -0.18
-     - 2.35
-     - -4.28 to +2.64
-     - 0.0099
+     - 2.34
+     - -4.27 to +2.64
+     - 0.0094
    * - ff_hot
      - -0.17
-     - 2.35
-     - -4.13 to +2.68
-     - 0.0156
+     - 2.34
+     - -4.13 to +2.66
+     - 0.0151
 
 The offset is about 2.4 mV rms (0.2 % FS). It is outside the hold_error
 row, which runs without mismatch, and the hold error less the offset is the
@@ -397,18 +397,18 @@ The figures of the same run are listed below.
    * - Hold error of the first hold 1.5 us after VDD is up (startup row)
      - 0.0073 % FS
 
-In the step runs of the same ``make plots`` run, RDY rose 670.4 to 670.6 ns
-after PD fell at every corner, and the output CM error in the three judged
-holds after RDY was 4.4 to 13.1 mV. In the CI run of the circuit before
-ctrl was added, which released the clocks together with the bias, it was up
-to 50.3 mV.
+In the step runs of the same CI run, RDY rose 670.4 to 670.6 ns after PD
+fell at every corner, and the output CM error in the three judged holds
+after RDY was 4.4 to 13.1 mV. In the CI run of the circuit before ctrl was
+added, which released the clocks together with the bias, it was up to
+50.3 mV.
 
 .. figure:: powerup.png
    :width: 90 %
 
-   Power-up at tt, tramp 10 ns (powerup testbench, ``make plots`` run of
-   this revision, ota extracted with capacitance only, other blocks on the
-   schematic, ctrl in transistors from its gate netlist).
+   Power-up at tt, tramp 10 ns (powerup testbench, CI run, ota extracted
+   with capacitance only, other blocks on the schematic, ctrl in
+   transistors from its gate netlist).
 
 7. Typical curves
 -----------------
@@ -425,11 +425,11 @@ drawn, because the error has no meaning in track.
 .. figure:: step_settling.png
    :width: 90 %
 
-   Hold error against time at every corner (step testbench, ``make plots``
-   run of this revision, ota extracted with capacitance only, other blocks
-   on the schematic, ctrl in transistors).
+   Hold error against time at every corner (step testbench, CI run, ota
+   extracted with capacitance only, other blocks on the schematic, ctrl in
+   transistors).
 
-The hold errors of that run are listed below. They are the hold_error
+The hold errors of the CI run are listed below. They are the hold_error
 figure of each corner, with ctrl in the circuit.
 
 .. list-table::
@@ -466,17 +466,15 @@ figure of each corner, with ctrl in the circuit.
 
 The spectrum below is taken from the 64 held samples of the sfdr testbench
 at tt, read 18 ns after each hold edge, with a full-scale sine at 31/64 of
-20 MS/s. The dashed line is the specification's 60 dBc. The sfdr run of this
-revision did not finish within the 30-minute time-out of ``signoff sim`` on
-a loaded machine, so the samples come from the last CI run of the circuit
-before ctrl was added, which gave 89.7 dBc and 7.65 mW.
+20 MS/s. The dashed line is the specification's 60 dBc. The run gave 89.4 dBc, with
+the largest spur in bin 2, and 7.65 mW of supply power over the record.
 
 .. figure:: sfdr_spectrum.png
    :width: 90 %
 
-   Held-output spectrum at tt, no window (sfdr testbench, CI run of the
-   circuit before ctrl was added, ota extracted with capacitance only,
-   other blocks on the schematic).
+   Held-output spectrum at tt, no window (sfdr testbench, CI run, ota
+   extracted with capacitance only, other blocks on the schematic, ctrl in
+   transistors).
 
 7.3 Hold noise density
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -488,21 +486,15 @@ the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
 (Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
 so this is an estimate.
 
-Note that the ss_hot curve is not valid. In that run, and in the run of tt
-at 125 C and 1.71 V, the .noise operating point failed gmin and source
-stepping and was found by a transient operating point, and the noise came
-out several times lower (noise_hold_uv 62.5 uV at ss_hot against
-172.0 uV in the CI run of the circuit before ctrl was added). The tt run at
-27 C found its operating point by gmin stepping and agrees with that CI run
-(noise_hold_uv 145.2 uV, noise_estimate_uv 176.5 uV). The ss_hot curve is
-kept to show the fault (section 8).
+The curves integrate from 1 MHz to 145 uV at tt and 171 uV at ss_hot. With
+the sampled 2kT/(beta Cs) the estimate is 176.5 uV at tt and 202.8 uV at
+ss_hot (noise_estimate, CI run).
 
 .. figure:: hold_noise.png
    :width: 90 %
 
-   Hold noise density at tt and ss_hot, the ss_hot curve from a wrong
-   operating point (hold_loop testbench, .noise, ``make plots`` run of this
-   revision, ota extracted with capacitance only, other blocks on the
+   Hold noise density at tt and ss_hot (hold_loop testbench, .noise, CI
+   run, ota extracted with capacitance only, other blocks on the
    schematic).
 
 8. Not simulated
@@ -533,12 +525,4 @@ given.
   configuration).
 - The clock range is judged at 20 MHz by every row and at 1 MHz by one
   power-up run (section 6.3). Other clock rates were not simulated.
-- In this revision the .noise operating point of hold_loop fails gmin and
-  source stepping at 125 C and falls back to a transient operating point,
-  which the CI run before ctrl was added never needed. The noise estimate
-  of the ``make plots`` run read 132.0 and 132.6 uV at tt (1.71 and 1.89 V)
-  and 125.1 uV at ss_hot and 1.71 V, against 210.8, 209.8 and 202.8 uV in
-  that CI run. Only ss_hot at 1.89 V agreed (201.3 uV). The noise_estimate
-  row of this revision is therefore not trusted until that operating point
-  is explained.
 - The output offset is not trimmed (section 5).

@@ -345,18 +345,18 @@ corner in the CI run of this revision, with the ota extracted.
    * - tt
      - -0.18
      - 2.35
-     - -4.21 to +2.65
+     - -4.21 to +2.64
      - 0.0091
    * - ss_cold
      - -0.18
-     - 2.35
-     - -4.28 to +2.64
-     - 0.0099
+     - 2.34
+     - -4.27 to +2.64
+     - 0.0094
    * - ff_hot
      - -0.17
-     - 2.35
-     - -4.13 to +2.68
-     - 0.0156
+     - 2.34
+     - -4.13 to +2.66
+     - 0.0151
 
 The offset is not trimmed. It is about 2.4 mV rms (0.2 % FS) and is not
 part of the hold_error row, which runs without mismatch. The same seeds give

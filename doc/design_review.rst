@@ -80,18 +80,19 @@ The findings are listed below, most severe first within each group.
        over every process and both supply ends at 125 C the schematic gave
        206.8 to 224.2 uV before the layout went in, the hold-phase .noise
        from 1 MHz
-       plus the sampled 2kT/(beta Cs). The model's noise row is pending
-       with the model.
+       plus the sampled 2kT/(beta Cs). Row noise on the model (block
+       runs at each corner at 125 C): worst 219.1 uV at ff_hot (CI run).
    * - DR-4
      - major
      - The Cc2 path's left-half-plane zero near 1.2 beta*fu leaves a slow
        closed-loop pole that carries most of the step.
      - The N-side cascode is wide and at gm/ID 21 so the zero sits near
-       3 beta*fu. The model will carry the zero.
+       3 beta*fu. The model fits the loop gain and carries the zero.
      - step prints the error at 10, 14 and 18 ns: worst 1.54 % FS at
        10 ns, 0.152 % FS at 14 ns and 0.0208 % FS from 18 ns
-       (ss_hot, CI run). The zero itself is no longer printed (RV-5). model_agreement is
-       pending with the model.
+       (ss_hot, CI run). The model's fit puts the Cc2 zero 3.93 times above
+       the loop crossover at worst (ss_cold, 605 against 154 MHz, CI run),
+       and model_agreement is at most 0.0063 % FS (ss_hot, CI run).
    * - DR-5
      - major
      - The boosted gate reaches 2.8 to 3.1 V above VSS at ff_cold, so a
@@ -127,12 +128,11 @@ The findings are listed below, most severe first within each group.
      - The AC benches take the output CM from settled holds of the clocked
        whole circuit (R3-8): out_cm_op 0.892 to 0.898 V at every
        corner (CI run).
-       powerup prints the output CM error at the judged sample: at most
-       8.8 mV (ss_cold), with a hold error of at most
-       0.0142 % FS (CI run). PARK falls
-       with PD while the amplifier bias is still settling (Ocosh design
-       failures, section 7). The power-up sequencer will hold PARK and is
-       not built yet (R3-3).
+       ctrl holds PARK until RUN, 10 cycles after the bias is enabled
+       (R3-3). powerup prints the output CM error at the judged sample: at
+       most 8.8 mV (ss_cold), with a hold error of at most 0.0140 % FS, and
+       row ready_cm_error judges the first hold after RDY: at most 13.2 mV
+       (ss_cold, CI run).
    * - DR-8
      - minor
      - The locked rows imply about 86 us of whole-circuit transient per CI
@@ -165,9 +165,15 @@ The findings are listed below, most severe first within each group.
      - major
      - RDY can rise about 1 us before the only judged start-up sample, so a
        user who samples from RDY on gets wrong samples.
-     - RDY is to mean that every later hold meets 0.1 % FS, and the powerup
-       bench is to judge the first full-scale sample after RDY.
-     - ctrl is not built yet. The rule stands in its pending entry.
+     - RDY means that every later hold meets 0.1 % FS. ctrl raises it two
+       cycles after RUN, and the powerup bench judges the first full-scale
+       hold that begins after it.
+     - Rows ready_hold_error and ready_cm_error (powerup, both ramps, every
+       corner): at most 0.0202 % FS and 13.2 mV (CI run). RDY rises 650 to
+       700 ns after PD falls at 20 MHz, before the startup row's sample, and
+       13.94 us after at 1 MHz (powerup at ss_hot, one signoff sim run), when
+       the first hold after it is within 0.0065 % FS. Below about 10 MHz
+       the startup row's sample comes before RDY and is not valid.
    * - CR-1
      - major
      - The first-stage reset switch had no resistance target. A minimum
@@ -200,7 +206,8 @@ The findings are listed below, most severe first within each group.
      - Fixed under R3-2.
      - Row noise_estimate: worst 219.1 uV at ff_hot, 1.89 V (CI run).
        On the schematic, before the layout went in, every process and both
-       supply ends at 125 C gave 206.8 to 224.2 uV.
+       supply ends at 125 C gave 206.8 to 224.2 uV. Row noise on the
+       model: worst 219.1 uV at ff_hot (CI run).
    * - CR-4
      - major
      - At ss_cold the second-stage tail sink sits on its knee (S2 at 0.11
@@ -262,16 +269,19 @@ The findings are listed below, most severe first within each group.
      - Row noise_estimate (hold_loop, 125 C, 1.71 and 1.89 V, every
        corner): worst 219.1 uV at ff_hot, 1.89 V (CI run). On the
        schematic, before the layout went in, every process and both supply
-       ends at 125 C gave 206.8 to 224.2 uV. The model's noise
-       row is pending with the model.
+       ends at 125 C gave 206.8 to 224.2 uV. Row noise on the model:
+       worst 219.1 uV at ff_hot (CI run).
    * - R3-3
      - major
      - After PD falls the output CM runs towards a rail and returns over
        about 300 ns, so the first holds after release are not valid.
-     - Open. The power-up sequencer enables the bias first and releases the
-       clocks and PARK a fixed count of cycles later.
-     - Not built yet (pending entry ctrl). The judged holds of step carry up
-       to 50 mV of output CM error (out_cm_err_mv, CI run).
+     - Fixed. ctrl enables the bias with EN_BIAS and releases clkgen and
+       PARK on RUN, 10 cycles later, once VBCM has settled to 0.1 mV at the
+       slowest corner (459 ns after EN_BIAS at ss_hot, clocks held parked).
+     - The judged holds of step, the first three after RDY, carry at most
+       13.1 mV of output CM error (out_cm_err_mv, ss_cold, CI run) against
+       50 mV before ctrl. Rows ready_hold_error and ready_cm_error: at most
+       0.0202 % FS and 13.2 mV (CI run).
    * - R3-4
      - major
      - The output offset over mismatch was stated nowhere, and the
@@ -350,10 +360,14 @@ The findings are listed below, most severe first within each group.
        plate is kicked to 1.96 V while the input switch gate is at VSS:
        switch_stress 1.960 V (XMSW gate to source), and the flip NMOS sees
        1.961 V drain to gate. The five corners pass.
-     - Open with R3-3. Holding PARK and the clocks until the bias and VBCM
+     - Fixed with R3-3. Holding PARK and the clocks until the bias and VBCM
        have settled removes the excursion. The flip, top-plate and reset
        devices are not read by switch_stress, whose row covers bootsw.
-     - Crossing run of step (reviewer's run). Listed in signoff/pending.
+     - Crossing run of step with ctrl at ff with high passives, -40 C
+       (``signoff sim`` of the crossing configuration): switch_stress
+       1.7612 V at 1.71 V and 1.9405 V at 1.89 V, the latter the steady
+       hold stress that ff_cold also shows. The rest of the crossing table
+       (Ocosh crossings) predates ctrl and was not rerun.
    * - RV-2
      - minor
      - The switch_stress margin is 9 mV at ff_cold, set by XMGATE, not the
@@ -383,6 +397,19 @@ The findings are listed below, most severe first within each group.
        3.17 times the loop crossover, against 3.
      - hold_loop prints the frequency of -180 deg over the crossover
        (f180_over_ugf) instead, and step prints the error at 10 and 14 ns.
-       The model is to carry the zero.
+       The model carries the zero from its fit of the loop gain.
      - f180_over_ugf: 6.1 at worst (CI run). step err_14ns_pct worst
-       0.152 % FS (CI run).
+       0.140 % FS (ss_hot, CI run). The model's Cc2 zero: 3.93 times the
+       crossover at worst (ss_cold, CI run).
+   * - ST-1
+     - major
+     - With ctrl parked in the whole circuit that each AC bench keeps beside
+       its own circuit, the .noise operating point failed gmin and source
+       stepping at 125 C and came from a transient operating point, and
+       hold_loop's noise read up to 37 % low (132.6 against 209.8 uV at tt,
+       1.89 V) with an unchanged loop gain.
+     - The AC benches set the whole circuit's supply and VCM to 0 V after its
+       transient (Ocosh design failures, section 29).
+     - hold_loop at tt reads 176.5 uV at 27 C and 209.8 and 210.8 uV at
+       125 C again (signoff sim), and noise_estimate agrees with the model's
+       own hold deck at every corner: 219.1 uV at ff_hot in both (CI run).
