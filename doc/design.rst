@@ -438,8 +438,9 @@ before the layout went in).
 --------------
 
 The figures below come from the CI run of this revision on a clean clone, at
-every corner of the specification, with the ota extracted from its layout
-and the other blocks on the schematic with estimated wire loads. The README
+every corner of the specification, with the ota extracted from its layout,
+ctrl in transistors from its gate netlist and the other blocks on the
+schematic with estimated wire loads. The README
 carries the full table of rows, with the runs of the rows that this table
 leaves out.
 
@@ -478,41 +479,41 @@ leaves out.
      - 4.85
      - 5.10
    * - Hold error, 18 to 24.5 ns (%FS), step
-     - 0.0081
-     - 0.0208
-     - 0.0074
-     - 0.0095
-     - 0.0146
+     - 0.0075
+     - 0.0209
+     - 0.0077
+     - 0.0089
+     - 0.0142
    * - Error at 10 ns (%FS), step
-     - 0.0833
-     - 1.54
-     - 0.413
-     - 0.0104
-     - 0.0227
+     - 0.0794
+     - 1.47
+     - 0.349
+     - 0.0106
+     - 0.0232
    * - Error at 14 ns (%FS), step
-     - 0.00929
-     - 0.152
-     - 0.0188
-     - 0.00757
-     - 0.0122
+     - 0.00951
+     - 0.14
+     - 0.0178
+     - 0.00776
+     - 0.0124
    * - Switch stress (V), step
      - 1.8523
-     - 1.7618
-     - 1.7668
+     - 1.7615
+     - 1.7672
      - 1.9405
-     - 1.9325
+     - 1.9306
    * - Reset residue (mV), step
-     - 0.00221
-     - 0.0684
-     - 0.0568
-     - 0.000458
-     - 0.00202
+     - 0.0018
+     - 0.0865
+     - 0.0909
+     - 0.000739
+     - 0.00198
    * - Output CM error in the judged holds (mV), step
-     - 30.6
-     - 41.6
-     - 50.3
-     - 26.0
-     - 15.1
+     - 10.2
+     - 12.3
+     - 13.1
+     - 6.3
+     - 4.4
    * - Output CM in settled holds (V), hold_loop
      - 0.894
      - 0.894
@@ -532,14 +533,16 @@ leaves out.
      - 59.5
      - 65.0
    * - Output CM error after a 0.3 V kick (mV), cm_kick
-     - 9.6
-     - 16.2
-     - 12.7
-     - 3.7
-     - 5.0
+     - 9.4
+     - 16.0
+     - 12.4
+     - 3.6
+     - 4.9
 
 At tt the whole circuit takes 7.65 mW, and the SFDR of a 64-sample record
-near Nyquist is 89.7 dBc with a fundamental of 0.5993 V (CI run).
+near Nyquist is 89.4 dBc with a fundamental of 0.5993 V (CI run). The
+judged holds now follow RDY, so their output CM error is at most 13.1 mV,
+against 50.3 mV when the clocks were released with the bias.
 
 9. Changes from the 0.15 um, 1.35 V design
 ------------------------------------------
@@ -627,7 +630,8 @@ The hold configuration's output CM loop is closed at DC through a source of
 OCM - VCM + VBCM, the level at which the CMFB's sense capacitors balance,
 instead of the settled holds of the whole circuit. Its output CM is 0.8946 V
 at tt, against 0.894 V in the settled holds (section 8). The block runs take
-about 40 CPU seconds at tt, and the transistor step about 400.
+about 40 CPU seconds at tt, and the transistor step, with ctrl and at a
+100 ps step limit, about 220 (CI run).
 
 10.2 Hold error
 ~~~~~~~~~~~~~~~
@@ -664,8 +668,9 @@ SFDR is an upper bound.
 10.4 Results
 ~~~~~~~~~~~~
 
-The figures below come from ``signoff sim signoff/ocosh.toml model`` at each
-condition, with the ota extracted. ss_hot and ff_hot are the noise row's
+The figures below come from the model bench of the CI run at each
+condition, with the ota extracted and ctrl in the transistor step, which
+runs at a 100 ps step limit (Ocosh design failures, section 28). ss_hot and ff_hot are the noise row's
 125 C runs of ss_cold and ff_cold, which give the same figures because the
 passives of each pair are alike. The noise row is judged at 125 C only, and
 its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
@@ -689,19 +694,19 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 0.0119
      - 0.0060
    * - Hold error, transistors (%FS)
-     - 0.0081
-     - 0.0104
-     - 0.0208
-     - 0.0074
-     - 0.0146
+     - 0.0075
+     - 0.0105
+     - 0.0206
+     - 0.0076
+     - 0.0141
      - 0.0095
    * - Agreement (%FS)
-     - 0.0022
-     - 0.0013
-     - 0.0065
-     - 0.0032
-     - 0.0028
-     - 0.0035
+     - 0.0016
+     - 0.0015
+     - 0.0063
+     - 0.0034
+     - 0.0023
+     - 0.0034
    * - Error at 10 ns, model (%FS)
      - 0.043
      - 0.132
@@ -710,11 +715,11 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 0.0176
      - 0.0063
    * - Error at 10 ns, transistors (%FS)
-     - 0.083
-     - 0.254
-     - 1.543
-     - 0.413
-     - 0.0227
+     - 0.079
+     - 0.253
+     - 1.484
+     - 0.354
+     - 0.0228
      - 0.0104
    * - Error at 14 ns, model (%FS)
      - 0.0066
@@ -724,11 +729,11 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 0.0119
      - 0.0060
    * - Error at 14 ns, transistors (%FS)
-     - 0.0093
-     - 0.0193
-     - 0.152
-     - 0.0188
-     - 0.0122
+     - 0.0095
+     - 0.0197
+     - 0.142
+     - 0.0179
+     - 0.0124
      - 0.0076
    * - Noise (uV), estimate
      - 176.5
@@ -767,7 +772,7 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 187
 
 The model's static error from the DC transfer is most of its hold error, and
-the model reads 0.002 to 0.007 % FS below the step bench. Its slewing is
+the model reads 0.0015 to 0.0063 % FS below the step bench. Its slewing is
 faster than the transistors', so the errors at 10 and 14 ns are about half
 of the step bench's where slewing lasts longest (ss, 125 C).
 
