@@ -99,7 +99,9 @@ edge may count at that edge or the next, and the model accepts either.
 The results are listed below. The testbenches run with ``make -s
 logic-bench`` (Icarus Verilog, zero delay), the flow with ``make flow``, and
 the transistor testbench is ctrl_gates, which releases PD after a 200 ns
-supply ramp and counts rising edges of a 20 MHz clock.
+supply ramp and counts rising edges of a 20 MHz clock. The figures come from
+the CI run of the whole sign-off, in which each of them ran once (ctrl_gates
+once at each corner).
 
 ====================  =============================  ===============
 Figure                Value                          Limit
@@ -113,7 +115,7 @@ hold slack            0.204 ns (fast)                at least 0
 PD to EN_BIAS         2 edges, every corner
 EN_BIAS to RUN        10 cycles, every corner        at least 8
 RUN to RDY            2 cycles, every corner         exactly 2
-outputs during PD     at most 33 mV (ss_cold)        0.18 V
+outputs during PD     at most 77 mV (ss_cold)        0.18 V
 ====================  =============================  ===============
 
 The planted fault ``tests/faults/logic_run_early.patch`` sets RUN one cycle
