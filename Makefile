@@ -5,7 +5,10 @@ CONFIG  := signoff/ocosh.toml
 CONFIGS := signoff/ocosh.toml signoff/ota.toml
 PYTHON  := python3
 MAINOUT := build/main
-JOBS    ?= 8
+# signoff shares the jobs among the planted faults, so on 8 jobs the bootsw
+# fault ran its five step runs two at a time (46 minutes of a 129-minute CI
+# run). 16 jobs on 8 cores let them run together.
+JOBS    ?= 16
 LOGIC   := build/logic
 
 .PHONY: deps main test pytest signoff-run char layout crossings logic-bench flow ctrl-spice \

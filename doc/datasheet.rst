@@ -272,12 +272,6 @@ come from the Python model of error, settling and noise.
 
 .. include:: characteristics.inc
 
-Note that the table in this revision is generated from the last whole
-sign-off of the circuit before ctrl was added. Its rows of ctrl, of the logic
-and of the flow therefore show not measured or are missing from that report,
-and its whole-circuit figures come from benches that released the clocks
-together with the bias. The table will be regenerated from the next CI run.
-
 The drawn ota is also signed off alone. In the same CI run its DRC (KLayout
 and Magic), LVS (netgen) and extraction passed, and its own row ota_dc_gain
 read 75.5 dB at worst (ff_hot, 20 uA testbench bias) against 66 dB. The cell

@@ -147,8 +147,10 @@ The findings are listed below, most severe first within each group.
        clocked holds of the whole circuit (R3-8). step_offset and cm_kick
        run at a 100 ps step limit, and the settled-CM, power-up and
        rejection transients at 0.5 ns, each checked against a finer run at
-       tt. The whole CI job took 55 minutes on 8 cores (CI run), over
-       the 30-minute aim (pending entry ci-time).
+       tt. With ctrl the first valid hold comes 14 CLK edges after PD, so
+       the step bench takes about 900 CPU seconds, and the whole CI job took
+       129 minutes on 8 cores with 8 jobs (CI run), over the 30-minute aim
+       and CI's 120-minute limit (pending entry ci-time).
    * - R2-1
      - major
      - The output reset cannot reset a two-stage amplifier. The first-stage

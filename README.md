@@ -57,38 +57,49 @@ from the GDS that `make layout` writes).
 The table below gives every row of the specification and the project's own rows with the
 worst value over the corners and conditions that the row names, its margin to the limit and
 the run that made it. "CI run" is the whole sign-off of this revision's CI job (`.ci/run`)
-on a clean clone, in which the ota is the extracted layout (capacitance only) and every other
-block is the schematic with estimated wire loads.
+on a clean clone, in which the ota is the extracted layout (capacitance only), ctrl is its
+gate netlist of kit standard cells on transistors, and every other block is the schematic with
+estimated wire loads. The model rows come from the model's block runs at each corner, and
+model_agreement compares the model with a transistor step at a 100 ps step limit.
 
 | Row | Limit | Worst value | At | Margin | Source and run |
 |---|---|---|---|---|---|
-| dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run, 5 runs |
-| phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run, 5 runs |
-| hold_error | <= 0.1 %FS | 0.0208 %FS | ss_hot | 0.0792 %FS | extracted ota, step, CI run, 5 runs |
-| hold_error_tt | <= 0.1 %FS | 0.0081 %FS | tt | 0.0919 %FS | extracted ota, step, CI run |
-| sfdr | >= 60 dBc | 89.7 dBc | tt | 29.7 dBc | extracted ota, sfdr, CI run |
-| rej_vdd | >= 36 dB | 59.3 dB | tt, sample 1 of 8 | 23.3 dB | extracted ota, rej_vdd, CI run, 8 runs |
-| rej_gnd | >= 36 dB | 64.9 dB | tt, sample 8 of 8 | 28.9 dB | extracted ota, rej_gnd, CI run, 8 runs |
-| noise | <= 250 uV | 219.1 uV | ff_hot, 125 C | 30.9 uV | extracted ota, model (estimate from .noise and kT/C), signoff sim at each corner, 3 runs at 125 C |
-| power | <= 12 mW | 7.65 mW | tt | 4.35 mW | extracted ota, sfdr, CI run |
-| model_agreement | <= 0.03 %FS | 0.0065 %FS | ss_hot | 0.0235 %FS | extracted ota, model, signoff sim at each corner |
-| switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 0.0095 V | extracted ota, step, CI run, 5 runs |
-| cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota (first-stage loop on the schematic core), cm_loop, CI run, 5 runs |
-| startup | <= 0.1 %FS | 0.0142 %FS | ff_hot, tramp 1 us | 0.0858 %FS | extracted ota, powerup, CI run, 10 runs |
-| logic_bench, logic_checks, logic_reset | | not measured | | | pending with the power-up sequencer |
-| flow_violations, flow_setup, flow_hold | | not measured | | | pending with the power-up sequencer |
-| sfdr_model (stretch) | >= 66 dBc | 117.9 dBc | tt | 51.9 dBc | extracted ota, model, signoff sim at tt |
-| rej_vdd_45m (stretch) | >= 30 dB | 46.2 dB | tt, sample 5 of 8 | 16.2 dB | extracted ota, rej_vdd, CI run, 8 runs |
-| rej_gnd_45m (stretch) | >= 30 dB | 64.1 dB | tt, sample 6 of 8 | 34.1 dB | extracted ota, rej_gnd, CI run, 8 runs |
-| hold_error_nooffset (own) | <= 0.1 %FS | 0.0156 %FS | ff_hot, sample 8 of 8 | 0.0844 %FS | extracted ota, step_offset, CI run, 24 runs |
-| cm_recovery (own) | <= 30 mV | 16.2 mV | ss_hot | 13.8 mV | extracted ota, cm_kick, CI run, 5 runs |
-| reset_residue (own) | <= 1.2 mV | 0.068 mV | ss_hot | 1.132 mV | extracted ota, step, CI run, 5 runs |
-| top_plate_settling (own) | <= 0.3 mV | 0.171 mV | tt | 0.129 mV | extracted ota, step, CI run, 5 runs |
-| noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot, 125 C, 1.89 V | 30.9 uV | extracted ota, hold_loop, CI run, 10 runs |
-| out_cm_op (own) | 0.87 to 0.93 V | 0.8923 V | ss_cold | 0.0223 V | extracted ota, hold_loop, CI run, 5 runs |
+| dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run, 5 values |
+| phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run, 5 values |
+| hold_error | <= 0.1 %FS | 0.0209 %FS | ss_hot | 0.0791 %FS | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| hold_error_tt | <= 0.1 %FS | 0.0075 %FS | tt | 0.0925 %FS | extracted ota, ctrl in transistors, step, CI run |
+| sfdr | >= 60 dBc | 89.4 dBc | tt | 29.4 dBc | extracted ota, ctrl in transistors, sfdr, CI run |
+| rej_vdd | >= 36 dB | 59.6 dB | tt sample 3 | 23.6 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
+| rej_gnd | >= 36 dB | 71.1 dB | tt sample 6 | 35.1 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
+| noise | <= 250 uV | 219.1 uV | ff_hot, 125 C | 30.9 uV | model (estimate from .noise and kT/C), extracted ota blocks, CI run, 5 values |
+| power | <= 12 mW | 7.65 mW | tt | 4.35 mW | extracted ota, ctrl in transistors, sfdr, CI run |
+| model_agreement | <= 0.03 %FS | 0.0063 %FS | ss_hot | 0.0237 %FS | model against the step at 100 ps, extracted ota, CI run, 5 values |
+| switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 0.0095 V | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota (first-stage loop on the schematic core), cm_loop, CI run, 5 values |
+| startup | <= 0.1 %FS | 0.0140 %FS | ff_hot tramp 1e-08 | 0.0860 %FS | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
+| logic_bench | = 0 | 0 | no corner | 0 | RTL, Icarus, logic, CI run |
+| logic_checks | >= 200 | 13318 | no corner | 13118 | RTL, Icarus, logic, CI run |
+| logic_reset | = 0 | 0 | no corner | 0 | RTL, Icarus, logic, CI run |
+| flow_violations | = 0 | 0 | no corner | 0 | routed ctrl, flow, CI run |
+| flow_setup | >= 0 ns | 37.386 ns | no corner | 37.386 ns | routed ctrl, slow and fast with 5 % derate, flow, CI run |
+| flow_hold | >= 0 ns | 0.204 ns | no corner | 0.204 ns | routed ctrl, slow and fast with 5 % derate, flow, CI run |
+| sfdr_model (stretch) | >= 66 dBc | 117.9 dBc | tt | 51.9 dBc | model, extracted ota blocks, CI run |
+| rej_vdd_45m (stretch) | >= 30 dB | 46.1 dB | tt sample 2 | 16.1 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
+| rej_gnd_45m (stretch) | >= 30 dB | 64.7 dB | tt sample 6 | 34.7 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
+| hold_error_nooffset (own) | <= 0.1 %FS | 0.0151 %FS | ff_hot sample 3 | 0.0849 %FS | extracted ota, ctrl in transistors, step_offset, CI run, 24 values |
+| cm_recovery (own) | <= 30 mV | 16.0 mV | ss_hot | 14.0 mV | extracted ota, ctrl in transistors, cm_kick, CI run, 5 values |
+| reset_residue (own) | <= 1.2 mV | 0.091 mV | ss_cold | 1.109 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| top_plate_settling (own) | <= 0.3 mV | 0.166 mV | tt | 0.134 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot, 125 C, 1.89 V | 30.9 uV | extracted ota, hold_loop, CI run, 10 values |
+| out_cm_op (own) | 0.87 to 0.93 V | 0.8922 V | ss_cold | 0.0222 V | extracted ota, hold_loop, CI run, 5 values |
+| ready_hold_error (own) | <= 0.1 %FS | 0.0202 %FS | ss_hot tramp 1e-08 | 0.0798 %FS | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
+| ready_cm_error (own) | <= 30 mV | 13.2 mV | ss_cold tramp 1e-06 | 16.8 mV | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
+| ctrl_run_delay (own) | >= 8 cycles | 10 cycles | ff_cold | 2 cycles | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
+| ctrl_rdy_delay (own) | = 2 cycles | 2 cycles | tt | 0 cycles | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
+| ctrl_parked (own) | <= 0.18 V | 0.0768 V | ss_cold | 0.1032 V | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
 
-The rows that are not measured yet, the parts not built yet and the findings still open are
-listed in `signoff/pending`, which CI prints. The drawn ota is also signed off alone in
+Every row is met. What is still open (the CI time) is listed in `signoff/pending`, which CI
+prints. The drawn ota is also signed off alone in
 `signoff/ota.toml`: its DRC (KLayout and Magic), LVS (netgen) and extraction pass, and the row ota_dc_gain reads 75.5 dB at worst (ff_hot, 20 uA bench bias) against 66 dB. The cell is 175 by 203 um (35,601 um2) with 3,770 fF of wiring capacitance. These come from the same CI run.
 
 ## 3. Set-up and use
@@ -105,8 +116,9 @@ make test
 `make test` runs the pytest tests of the project's own measurements, builds the ota layout
 (`make layout`), runs `signoff run` on `signoff/ocosh.toml` (the whole circuit at every
 corner) and on `signoff/ota.toml` (the drawn ota: DRC, LVS, extraction and its own row), and
-prints `signoff/pending`. The CI job took 55 minutes on 8 cores (CI run), over its 30-minute
-aim (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
+prints `signoff/pending`. The CI job took 129 minutes on 8 cores with 8 jobs (CI run), over
+its 30-minute aim and CI's 120-minute limit, most of it the step bench and the planted faults'
+reruns of it; make now runs signoff with 16 jobs (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
 `make crossings` reruns the crossing benches outside CI and rewrites `doc/crossings.rst`.
 `make logic-bench` runs ctrl's Icarus testbenches, `make flow` its OpenROAD flow, and
 `make ctrl-spice` copies the flow's gate netlist to `netlist/ctrl.spice`. `make plots` remakes
