@@ -52,8 +52,8 @@ RUN_NAME ?= sign-off run
 characteristics:
 	$(PYTHON) tools/characteristics.py $(RUN) --name "$(RUN_NAME)" --out doc/characteristics.inc
 
-# HELD=path/held.txt draws the spectrum from another sfdr run instead of
-# simulating sfdr, which can pass signoff's 30-minute time-out on a loaded machine.
+# HELD=path/held.txt draws the spectrum from another sfdr run, such as a
+# sign-off run's, instead of simulating sfdr again (about 23 CPU minutes).
 plots: layout
 	$(PYTHON) tools/plots.py --out build/plots -j 3 $(if $(HELD),--held $(HELD))
 

@@ -341,3 +341,14 @@ The model's own hold deck, which has no such circuit, gave 210.2 uV. With
 the whole circuit's supply and VCM set to 0 V after its transient, gmin
 stepping alone finds the operating point and hold_loop reads 209.8 uV again,
 so the AC benches now do that.
+
+30. Noise spectrum written from a plot that was not there
+---------------------------------------------------------
+
+hold_loop first wrote its noise density from the plot named noise1. In the
+runs whose operating point fell back to a transient one (section 29) no such
+vector existed, ngspice reported an error, and the run was void, so
+phase_margin, noise_estimate and out_cm_op were not measured at tt. The deck
+now writes the spectrum from the plot made just before the integrated one
+and returns to that plot, which holds in both cases (hold_loop at tt, all
+three conditions, signoff sim).

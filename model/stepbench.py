@@ -9,8 +9,9 @@ INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 TRAN = re.compile(r"^\s*tran\s+20p\s+\$&tstop\s+0\s+20p\s*$", re.IGNORECASE)
 
 # The comparison runs at a 100 ps step limit in place of the bench's 20 ps,
-# which resolves the switch stress. Against 20 ps the hold error moved by
-# 1.4e-6 % FS at tt and 1.4e-4 % FS at ff_cold, in a quarter of the time.
+# which the step bench keeps for the switch stress. The hold error, the only
+# figure compared, moved by 1.4e-6 % FS at tt and 1.4e-4 % FS at ff_cold
+# against 20 ps, in a quarter of the time.
 COMPARISON_TRAN = "tran 100p $&tstop 0 100p"
 NAMES = ("hold_err_pct", "err_10ns_pct", "err_14ns_pct")
 
