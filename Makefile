@@ -5,10 +5,9 @@ CONFIG  := signoff/ocosh.toml
 CONFIGS := signoff/ocosh.toml signoff/ota.toml
 PYTHON  := python3
 MAINOUT := build/main
-# signoff shares the jobs among the planted faults, so on 8 jobs the bootsw
-# fault ran its five step runs two at a time (46 minutes of a 129-minute CI
-# run). 16 jobs on 8 cores let them run together.
-JOBS    ?= 16
+# One ngspice run a core. The same benches took 6207 s in a CI run with 16
+# jobs and 4900 s with 8 jobs on a clean clone on 8 cores.
+JOBS    ?= $(shell nproc)
 LOGIC   := build/logic
 
 .PHONY: deps main test pytest signoff-run char layout crossings logic-bench flow ctrl-spice \

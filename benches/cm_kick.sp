@@ -58,7 +58,9 @@ ckickn kick outn  {ckick}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(vcm) v(rdy) v(outp) v(outn)
-tran 100p $&tstop 0 100p
+* A 0.5 ns step limit reads cm_err_mv within 0.12 mV of a 100 ps run at tt
+* and ss_cold, in a quarter of its time.
+tran 100p $&tstop 0 0.5n
 let half  = mean(v(vdd))/2
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let cmabs = abs(outcm)

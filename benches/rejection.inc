@@ -26,9 +26,9 @@
 
 * ---- judged level ----
 * The held output must sit within the hold-error limit of the sampled level
-* plus the offset of the tone-free run. That offset is bounded by a fixed
-* 5 mV, above the output offsets of the step_offset mismatch runs (-3.5 to
-* +3.8 mV over eight samples at tt, -3.5 to +4.0 mV at ss_cold), so that a
+* plus the record's mean offset. That offset is bounded by a fixed 5 mV,
+* above the output offsets of the step_offset mismatch runs (-4.2 to +2.6 mV
+* over eight samples at tt, -4.3 to +2.6 mV at ss_cold, CI run), so that a
 * circuit which never holds cannot pass on its own level.
 .param holdlimit = 1.2m  offsetbound = 5m
 .csparam holdlimit   = {holdlimit}
@@ -60,14 +60,16 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ============================================================================
-* Runs and measurements
+* Run and measurements
 * ============================================================================
 * The record is 16 samples at 20 MS/s, so the bins are 1.25 MHz apart. A
 * 5 MHz tone falls in bin 4, and 45 MHz aliases to 45 - 40 = 5 MHz, also
-* bin 4. Both are coherent over the 800 ns record, so no window is needed.
-* The same sample is run again with the tone set to zero, and the tone is
-* judged on the difference of the two records, which removes the start-up
-* residue and the offset.
+* bin 4. Both are coherent over the 800 ns record, so no window is needed,
+* and the tone, four whole periods of the record, leaves its mean. The
+* offset falls in bin 0. A second run without the tone, once subtracted
+* here, read 1.6 to 2.0 uV at bin 4 and a drift below 0.1 uV per sample
+* (tt, sample 1): the simulator's floor, not a start-up residue, so the
+* single record is judged.
 .control
 set num_threads=1
 let amplitude = tone
@@ -76,67 +78,53 @@ save v(outp) v(outn) v(inp) v(inn) v(rdy)
 * A 0.5 ns step limit reads rej_db 0.3 dB lower than a 0.1 ns run at tt,
 * with the offset and spread within 0.01 mV, in 40 % of its time.
 tran 0.5n $&tstop
-set toneplot = $curplot
-alterparam tone = 0
-reset
-tran 0.5n $&tstop
-set quietplot = $curplot
 
 * ---- held and sampled levels at each t0 ----
 let bad = 0
-foreach plot $toneplot $quietplot
-  setplot $plot
-  let trdy = -1
-  meas tran trdy when v(rdy)=vhalf rise=1
-  if (trdy < 0) | (trdy > tfirst)
-    echo "rejection: RDY did not rise before the record"
-    let bad = bad + 1
-  end
-  let vout   = v(outp) - v(outn)
-  let vin    = v(inp) - v(inn)
-  let heldk  = vector(nrecord)
-  let levelk = vector(nrecord)
-  let k = 0
-  while k < nrecord
-    let tsample = tfirst + k*period
-    let tread   = tsample + 18n
-    let sample  = 1e3
-    let level   = 1e3
-    meas tran sample find vout at=$&tread
-    meas tran level  find vin  at=$&tsample
-    if (abs(sample) > 10) | (abs(level) > 10)
-      let bad = bad + 1
-    end
-    let heldk[k]  = sample
-    let levelk[k] = level
-    let k = k + 1
-  end
+let trdy = -1
+meas tran trdy when v(rdy)=vhalf rise=1
+if (trdy < 0) | (trdy > tfirst)
+  echo "rejection: RDY did not rise before the record"
+  let bad = bad + 1
 end
-setplot $quietplot
-let tonerec = {$toneplot}.heldk - heldk
-let error   = vector(2*nrecord)
+let vout   = v(outp) - v(outn)
+let vin    = v(inp) - v(inn)
+let heldk  = vector(nrecord)
+let levelk = vector(nrecord)
 let k = 0
 while k < nrecord
-  let error[k]         = {$toneplot}.heldk[k] - {$toneplot}.levelk[k]
-  let error[nrecord+k] = heldk[k] - levelk[k]
+  let tsample = tfirst + k*period
+  let tread   = tsample + 18n
+  let sample  = 1e3
+  let level   = 1e3
+  meas tran sample find vout at=$&tread
+  meas tran level  find vin  at=$&tsample
+  if (abs(sample) > 10) | (abs(level) > 10)
+    let bad = bad + 1
+  end
+  let heldk[k]  = sample
+  let levelk[k] = level
   let k = k + 1
 end
+let error = heldk - levelk
 
 * ---- held level against the sampled level ----
+* The spread keeps the tone's own output, at most 0.32 mV for a circuit at
+* the 36 dB limit, so it is judged against the hold-error limit as it is.
 let valid = 1
 if bad > 0
   echo "rejection: $&bad held or sampled levels could not be read"
   let valid = 0
 end
 if valid = 1
-  let offset         = mean(heldk - levelk)
+  let offset         = mean(error)
   let spread         = vecmax(abs(error - offset))
   let offset_mv      = 1e3*offset
   let held_spread_mv = 1e3*spread
   echo "offset_mv = $&offset_mv"
   echo "held_spread_mv = $&held_spread_mv"
   if abs(offset) > offsetbound
-    echo "rejection: the tone-free held level is $&offset_mv mV from the sampled level"
+    echo "rejection: the mean held level is $&offset_mv mV from the sampled level"
     let valid = 0
   end
   if spread > holdlimit
@@ -148,15 +136,15 @@ end
 * ---- tone at bin 4 ----
 if valid = 1
   let n       = vector(nrecord)
-  let re      = 2*mean(tonerec*cos(2*pi*tonebin*n/nrecord))
-  let im      = 2*mean(tonerec*sin(2*pi*tonebin*n/nrecord))
+  let re      = 2*mean(heldk*cos(2*pi*tonebin*n/nrecord))
+  let im      = 2*mean(heldk*sin(2*pi*tonebin*n/nrecord))
   let toneout = sqrt(re*re + im*im)
   let rej_db  = 20*log10(amplitude/toneout)
   echo "rej_db = $&rej_db"
 end
 
 * ---- run time ----
-let sim_us = 2*tstop*1e6
+let sim_us = tstop*1e6
 echo "sim_us = $&sim_us"
 rusage time
 quit

@@ -15,9 +15,11 @@
 * 30 ns. ctrl releases the clocks and PARK at 600 ns, before the 13th hold,
 * and the CMFB's refresh leaves 40 % of any CM error after each cycle. Each
 * hold is read 24 ns after t0, just before track, and the last two reads
-* must agree within settlebound.
+* must agree within settlebound. At tt the output CM moved 0.07 mV from the
+* 19th to the 20th hold and 0.01 mV from the 22nd to the 28th, so 22 holds
+* leave the settled CM within 0.1 mV of its end value.
 .param trperiod = 50n  tredge = 125p  trrelease = 30n
-.param trholds  = 28   settlebound = 0.5m
+.param trholds  = 22   settlebound = 0.5m
 .param trstop   = {25n + trholds*trperiod}
 .csparam trperiod    = {trperiod}
 .csparam trholds     = {trholds}
@@ -53,12 +55,14 @@ xtrln   troutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * operating point of the whole netlist, the bench's circuit included, it
 * stopped on a too small timestep at the PD edge (xtr.xclk.pdb) at tt. A
 * 0.5 ns step limit reads the settled CM within 0.03 mV of a 0.1 ns run at
-* tt, in 40 % of its time. The save list is cleared afterwards, so the
-* bench's own analyses keep every vector.
+* tt, in 40 % of its time; a 2 ns limit reads it within 0.02 mV of 0.5 ns
+* at tt and ss_cold, with two thirds of the Newton iterations, since the
+* clocks' edges set the steps once they run. The save list is cleared
+* afterwards, so the bench's own analyses keep every vector.
 .control
 set num_threads=1
 save v(troutp) v(troutn) v(xtr.cmc)
-tran 0.5n $&trstop uic
+tran 0.5n $&trstop 0 2n uic
 delete all
 
 * The whole circuit is unpowered for the bench's own analyses. Left powered,

@@ -87,7 +87,10 @@ vdiffn inns vcms pwl(0 {fs/4}
 set num_threads=1
 set judged = ( 14 15 16 17 )
 save v(vdd) v(clk) v(rdy) v(inp) v(inn) v(outp) v(outn)
-tran 100p $&tstop 0 100p
+* A 0.5 ns step limit reads hold_err_nooffset within 1e-4 %FS and the
+* offset within 2 uV of a 100 ps run (tt, ss_cold and ff_hot, one sample
+* each), in 40 % of its time.
+tran 100p $&tstop 0 0.5n
 .endc
 
 .include hold_step.inc

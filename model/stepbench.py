@@ -6,13 +6,9 @@ from pathlib import Path
 
 OCOSH_INCLUDE = re.compile(r"^\s*\.include\s+\.\./netlist/ocosh\.spice\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
-TRAN = re.compile(r"^\s*tran\s+20p\s+\$&tstop\s+0\s+20p\s*$", re.IGNORECASE)
 
-# The comparison runs at a 100 ps step limit in place of the bench's 20 ps,
-# which the step bench keeps for the switch stress. The hold error, the only
-# figure compared, moved by 1.4e-6 % FS at tt and 1.4e-4 % FS at ff_cold
-# against 20 ps, in a quarter of the time.
-COMPARISON_TRAN = "tran 100p $&tstop 0 100p"
+# The comparison runs the step bench's own transient and tolerances, so the
+# transistor hold error is the one that the hold_error row judges.
 NAMES = ("hold_err_pct", "err_10ns_pct", "err_14ns_pct")
 
 
@@ -26,13 +22,8 @@ def step_deck(bench, header, netlist, root):
     bench = Path(bench)
     lines = bench.read_text().splitlines()
     found = False
-    stepped = False
     out = []
     for line in lines:
-        if TRAN.match(line):
-            out.append(COMPARISON_TRAN)
-            stepped = True
-            continue
         if OCOSH_INCLUDE.match(line):
             out += [f".include {Path(header).resolve()}",
                     f".include {Path(netlist).resolve()}",
@@ -49,6 +40,4 @@ def step_deck(bench, header, netlist, root):
         out.append(line)
     if not found:
         raise DeckError(f"{bench}: no '.include ../netlist/ocosh.spice' line to replace")
-    if not stepped:
-        raise DeckError(f"{bench}: no 'tran 20p $&tstop 0 20p' line to replace")
     return "\n".join(out) + "\n"

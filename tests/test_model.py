@@ -286,17 +286,15 @@ def test_step_deck_takes_the_corner_netlists(tmp_path):
     assert f".include {(ROOT / 'netlist' / 'ocosh.spice').resolve()}" in lines
     assert f".include {(ROOT / 'benches' / 'hold_step.inc').resolve()}" in lines
     assert not any("../netlist" in line for line in lines)
-    assert "tran 100p $&tstop 0 100p" in lines
-    assert not any(line.startswith("tran 20p") for line in lines)
 
 
-def test_step_deck_without_the_bench_transient_is_refused(tmp_path):
-    bench = tmp_path / "step.sp"
-    text = (ROOT / "benches" / "step.sp").read_text()
-    bench.write_text(text.replace("tran 20p $&tstop 0 20p", "tran 50p $&tstop 0 50p"))
-    (tmp_path / "hold_step.inc").write_text((ROOT / "benches" / "hold_step.inc").read_text())
-    with pytest.raises(stepbench.DeckError):
-        stepbench.step_deck(bench, tmp_path / "h", tmp_path / "n", ROOT)
+def test_step_deck_keeps_the_bench_transient_and_tolerance(tmp_path):
+    bench = (ROOT / "benches" / "step.sp").read_text().splitlines()
+    kept = [line for line in bench if line.startswith(("tran ", ".options"))]
+    assert any(line.startswith("tran ") for line in kept)
+    deck = stepbench.step_deck(ROOT / "benches" / "step.sp", tmp_path / "h", tmp_path / "n", ROOT)
+    made = [line for line in deck.splitlines() if line.startswith(("tran ", ".options"))]
+    assert made == kept
 
 
 def test_step_deck_without_the_top_level_include_is_refused(tmp_path):
