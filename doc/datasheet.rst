@@ -510,13 +510,13 @@ given.
 - SFDR and power are judged at tt only, as the specification sets them, and
   the rejection rows at tt with eight mismatch samples. Records longer than
   64 samples are left to the model.
-- The crossings outside the five corners (Ocosh crossings) were run on the
-  circuit before ctrl was added. Of them only the step testbench at ff with
-  high passives, -40 C, both supply ends, was repeated with ctrl, because
-  there the first hold after PD had driven the input switch to 1.960 V
-  against the 1.95 V rating (Ocosh design review, RV-1). With ctrl it reads
-  1.7612 V at 1.71 V and 1.9405 V at 1.89 V (``signoff sim`` of the crossing
-  configuration).
+- The crossings outside the five corners (Ocosh crossings) are run outside
+  CI with ``make crossings``, each block's shortest testbench once, with
+  ctrl in the whole circuit. Every row holds at every crossing; the input
+  switch reads 1.9435 V at ff with high passives, -40 C and 1.89 V, where
+  the first hold after PD had reached 1.960 V before ctrl held the clocks
+  until the bias settled (Ocosh design review, RV-1). The crossings are
+  not part of the sign-off.
 - The clock range is judged at 20 MHz by every row and at 1 MHz by one
   power-up run (section 6.3). Other clock rates were not simulated.
 - The output offset is not trimmed (section 5).

@@ -148,9 +148,10 @@ about 0.7 V apart, and the amplifier carries that kick onto the outputs. The
 outputs then decay with the reset's resistance against the second stage's
 Miller load, with a time constant of about 0.33 ns + 13.7 ns um / W, so the
 difference left when P1E falls shrinks exponentially with the width. At ss
-with low passives, -40 C and 1.71 V, 5 um left 1.57 mV and 8 um leaves
+with low passives, -40 C and 1.71 V, 5 um left 1.57 mV and 8 um left
 0.10 mV (step, extracted ota, make crossings; Ocosh design failures,
-section 25).
+section 25), and 0.14 mV in the crossing run with ctrl and the present
+step bench.
 
 3. Sampling network
 -------------------

@@ -316,13 +316,15 @@ The findings are listed below, most severe first within each group.
    * - R3-7
      - major
      - rej_vdd and rej_gnd passed on a dead circuit (PD never released).
-     - Each run is repeated with the tone off. No rej_db is printed unless
-       the tone-free offset is within 5 mV (the mismatch runs reach
-       3.95 mV) and every held sample of both runs is within 1.2 mV of the
-       sampled level plus that offset. The tone is judged on the difference
-       of the two records.
-     - A copy with PD held high: offset -300 mV, no rej_db, all four
-       rejection rows not measured (signoff sim at tt, two samples each).
+     - No rej_db is printed unless RDY rises before the record, the
+       record's mean offset is within 5 mV (the step_offset mismatch runs
+       reach -4.3 mV) and every held sample is within 1.2 mV of the sampled
+       level plus that offset. The tone is judged on the one record; a
+       second, tone-free run, first subtracted here, read only the
+       simulator's floor (Ocosh design failures, section 31).
+     - A copy with PD held high: RDY never rises, no rej_db, all four
+       rejection rows not measured (signoff sim at tt, two samples each,
+       one record).
    * - R3-8
      - major
      - The AC benches took their operating point from their own picture of
@@ -368,8 +370,11 @@ The findings are listed below, most severe first within each group.
      - Crossing run of step with ctrl at ff with high passives, -40 C
        (``signoff sim`` of the crossing configuration): switch_stress
        1.7612 V at 1.71 V and 1.9405 V at 1.89 V, the latter the steady
-       hold stress that ff_cold also shows. The rest of the crossing table
-       (Ocosh crossings) predates ctrl and was not rerun.
+       hold stress that ff_cold also shows, both at the step bench's
+       earlier tolerance (Ocosh design failures, section 31). The whole
+       crossing table was then run again with ctrl and the present step
+       bench (make crossings): 1.9435 V at 1.89 V, and every row holds at
+       every crossing (Ocosh crossings, section 3).
    * - RV-2
      - minor
      - The switch_stress margin is 9 mV at ff_cold, set by XMGATE, not the
