@@ -298,18 +298,18 @@ circuit (Ocosh circuit design, section 6).
    * - tt
      - -0.18
      - 2.35
-     - -4.21 to +2.64
-     - 0.0091
+     - -4.20 to +2.64
+     - 0.0093
    * - ss_cold
      - -0.18
-     - 2.34
-     - -4.27 to +2.64
-     - 0.0094
+     - 2.35
+     - -4.28 to +2.64
+     - 0.0101
    * - ff_hot
      - -0.17
      - 2.34
-     - -4.13 to +2.66
-     - 0.0151
+     - -4.13 to +2.67
+     - 0.0160
 
 The offset is about 2.4 mV rms (0.2 % FS). It is outside the hold_error
 row, which runs without mismatch, and the hold error less the offset is the
@@ -438,22 +438,22 @@ figure of each corner, with ctrl in the circuit.
      - ff_hot
    * - Hold error, 18 to 24.5 ns (% FS)
      - 0.0075
-     - 0.0209
-     - 0.0077
+     - 0.0207
+     - 0.0076
      - 0.0089
-     - 0.0142
+     - 0.0141
    * - Error at 10 ns (% FS)
      - 0.079
      - 1.47
      - 0.349
      - 0.0106
-     - 0.0232
+     - 0.0230
    * - Switch stress (V)
-     - 1.8523
-     - 1.7615
-     - 1.7672
-     - 1.9405
-     - 1.9307
+     - 1.8533
+     - 1.7618
+     - 1.7676
+     - 1.9437
+     - 1.9342
 
 7.2 Held-output spectrum
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -346,18 +346,18 @@ corner in the CI run of this revision, with the ota extracted.
    * - tt
      - -0.18
      - 2.35
-     - -4.21 to +2.64
-     - 0.0091
+     - -4.20 to +2.64
+     - 0.0093
    * - ss_cold
      - -0.18
-     - 2.34
-     - -4.27 to +2.64
-     - 0.0094
+     - 2.35
+     - -4.28 to +2.64
+     - 0.0101
    * - ff_hot
      - -0.17
      - 2.34
-     - -4.13 to +2.66
-     - 0.0151
+     - -4.13 to +2.67
+     - 0.0160
 
 The offset is not trimmed. It is about 2.4 mV rms (0.2 % FS) and is not
 part of the hold_error row, which runs without mismatch. The same seeds give
@@ -432,8 +432,8 @@ below.
 Magic's extraction gives one transistor per drawn finger, so the extracted
 ota has 963 transistors against the schematic's 51, and each
 whole-circuit transient takes about 11 times the CPU time of the schematic
-(step at tt, 400 CPU seconds in the CI run against 37 on the schematic
-before the layout went in).
+(step at tt before ctrl went in, 400 CPU seconds with the ota extracted
+against 37 on the schematic).
 
 8. Performance
 --------------
@@ -463,7 +463,7 @@ leaves out.
      - 75.5
    * - Hold loop phase margin (deg), hold_loop
      - 84.6
-     - 87.0
+     - 87.1
      - 86.7
      - 82.7
      - 81.6
@@ -481,40 +481,40 @@ leaves out.
      - 5.10
    * - Hold error, 18 to 24.5 ns (%FS), step
      - 0.0075
-     - 0.0209
-     - 0.0077
+     - 0.0207
+     - 0.0076
      - 0.0089
-     - 0.0142
+     - 0.0141
    * - Error at 10 ns (%FS), step
-     - 0.0794
+     - 0.0787
      - 1.47
      - 0.349
      - 0.0106
-     - 0.0232
+     - 0.023
    * - Error at 14 ns (%FS), step
-     - 0.00951
+     - 0.00939
      - 0.14
-     - 0.0178
-     - 0.00776
+     - 0.0176
+     - 0.00783
      - 0.0124
    * - Switch stress (V), step
-     - 1.8523
-     - 1.7615
-     - 1.7672
-     - 1.9405
-     - 1.9306
+     - 1.8533
+     - 1.7618
+     - 1.7676
+     - 1.9437
+     - 1.9342
    * - Reset residue (mV), step
-     - 0.0018
-     - 0.0865
-     - 0.0909
-     - 0.000739
-     - 0.00198
+     - 0.00171
+     - 0.0874
+     - 0.0904
+     - 0.000897
+     - 0.00207
    * - Output CM error in the judged holds (mV), step
      - 10.2
      - 12.3
      - 13.1
      - 6.3
-     - 4.4
+     - 4.5
    * - Output CM in settled holds (V), hold_loop
      - 0.894
      - 0.894
@@ -537,7 +537,7 @@ leaves out.
      - 9.4
      - 16.0
      - 12.4
-     - 3.6
+     - 3.5
      - 4.9
 
 At tt the whole circuit takes 7.65 mW, and the SFDR of a 64-sample record
@@ -631,8 +631,8 @@ The hold configuration's output CM loop is closed at DC through a source of
 OCM - VCM + VBCM, the level at which the CMFB's sense capacitors balance,
 instead of the settled holds of the whole circuit. Its output CM is 0.8946 V
 at tt, against 0.894 V in the settled holds (section 8). The block runs take
-about 40 CPU seconds at tt, and the transistor step, with ctrl and at a
-100 ps step limit, about 220 (CI run).
+about 40 CPU seconds at tt, and the transistor step, which is the step
+bench with ctrl, about 200 (CI run).
 
 10.2 Hold error
 ~~~~~~~~~~~~~~~
@@ -671,7 +671,7 @@ SFDR is an upper bound.
 
 The figures below come from the model bench of the CI run at each
 condition, with the ota extracted and ctrl in the transistor step, which
-runs at a 100 ps step limit (Ocosh design failures, section 28). ss_hot and ff_hot are the noise row's
+is the step bench itself (Ocosh design failures, section 31). ss_hot and ff_hot are the noise row's
 125 C runs of ss_cold and ff_cold, which give the same figures because the
 passives of each pair are alike. The noise row is judged at 125 C only, and
 its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
@@ -697,17 +697,17 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
    * - Hold error, transistors (%FS)
      - 0.0075
      - 0.0105
-     - 0.0206
+     - 0.0207
      - 0.0076
      - 0.0141
-     - 0.0095
+     - 0.0089
    * - Agreement (%FS)
      - 0.0016
-     - 0.0015
-     - 0.0063
+     - 0.0014
+     - 0.0064
      - 0.0034
      - 0.0023
-     - 0.0034
+     - 0.0028
    * - Error at 10 ns, model (%FS)
      - 0.043
      - 0.132
@@ -717,11 +717,11 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 0.0063
    * - Error at 10 ns, transistors (%FS)
      - 0.079
-     - 0.253
-     - 1.484
-     - 0.354
-     - 0.0228
-     - 0.0104
+     - 0.248
+     - 1.467
+     - 0.349
+     - 0.0230
+     - 0.0106
    * - Error at 14 ns, model (%FS)
      - 0.0066
      - 0.0142
@@ -730,12 +730,12 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 0.0119
      - 0.0060
    * - Error at 14 ns, transistors (%FS)
-     - 0.0095
-     - 0.0197
-     - 0.142
-     - 0.0179
+     - 0.0094
+     - 0.0194
+     - 0.140
+     - 0.0176
      - 0.0124
-     - 0.0076
+     - 0.0078
    * - Noise (uV), estimate
      - 176.5
      - 210.2
@@ -773,7 +773,7 @@ its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
      - 187
 
 The model's static error from the DC transfer is most of its hold error, and
-the model reads 0.0015 to 0.0063 % FS below the step bench. Its slewing is
+the model reads 0.0014 to 0.0064 % FS below the step bench. Its slewing is
 faster than the transistors', so the errors at 10 and 14 ns are about half
 of the step bench's where slewing lasts longest (ss, 125 C).
 

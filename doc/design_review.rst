@@ -88,11 +88,11 @@ The findings are listed below, most severe first within each group.
        closed-loop pole that carries most of the step.
      - The N-side cascode is wide and at gm/ID 21 so the zero sits near
        3 beta*fu. The model fits the loop gain and carries the zero.
-     - step prints the error at 10, 14 and 18 ns: worst 1.54 % FS at
-       10 ns, 0.152 % FS at 14 ns and 0.0208 % FS from 18 ns
+     - step prints the error at 10, 14 and 18 ns: worst 1.47 % FS at
+       10 ns, 0.140 % FS at 14 ns and 0.0209 % FS at 18 ns
        (ss_hot, CI run). The model's fit puts the Cc2 zero 3.93 times above
        the loop crossover at worst (ss_cold, 605 against 154 MHz, CI run),
-       and model_agreement is at most 0.0063 % FS (ss_hot, CI run).
+       and model_agreement is at most 0.0064 % FS (ss_hot, CI run).
    * - DR-5
      - major
      - The boosted gate reaches 2.8 to 3.1 V above VSS at ff_cold, so a
@@ -102,7 +102,8 @@ The findings are listed below, most severe first within each group.
        a cascode gated at VDD.
      - step reads each bootsw device's own vgs, vds and vbs, so all six
        pairs follow from the device as connected, and names the worst:
-       1.9405 V at ff_cold (XMGATE drain to gate, CI run). The
+       1.9437 V at ff_cold (drain to gate of XMGATE, and of XMXN, which
+       shares both nodes; CI run). The
        planted fault that moves the discharge cascode's body to VSS fails
        switch_stress at every corner (faults check of the schematic sign-off
        run, 2.71 to 2.84 V).
@@ -141,16 +142,17 @@ The findings are listed below, most severe first within each group.
        prints CPU seconds per simulated microsecond of every run.
      - The CI job prints CPU seconds per simulated microsecond of every
        run. With the extracted ota in every bench the whole-circuit
-       transients cost about 11 times the schematic's CPU time (step at tt,
-       400 CPU seconds extracted in the CI run, 37 on the schematic before
-       the layout went in), and each AC bench also runs 20
-       clocked holds of the whole circuit (R3-8). step_offset and cm_kick
-       run at a 100 ps step limit, and the settled-CM, power-up and
-       rejection transients at 0.5 ns, each checked against a finer run at
-       tt. With ctrl the first valid hold comes 14 CLK edges after PD, so
-       the step bench takes about 900 CPU seconds, and the whole CI job took
-       129 minutes on 8 cores with 8 jobs (CI run), over the 30-minute aim
-       and CI's 120-minute limit (pending entry ci-time).
+       transients cost about 11 times the schematic's CPU time (step at tt
+       before ctrl, 400 CPU seconds extracted, 37 on the schematic), and
+       each AC bench also runs 22 clocked holds of the whole circuit
+       (R3-8). With ctrl the first valid hold comes 14 CLK edges after PD.
+       The step bench runs at reltol 1e-4 with a 0.2 ns limit, step_offset
+       and cm_kick at 0.5 ns, the settled-CM transient at 2 ns and the
+       power-up and rejection transients at 0.5 ns, each checked against a
+       finer run, and the rejection benches judge one record (Ocosh design
+       failures, section 31). The whole CI job took 54 minutes on 8 cores
+       with one job a core (CI run), within CI's 120-minute limit and over
+       the 30-minute aim (pending entry ci-time).
    * - R2-1
      - major
      - The output reset cannot reset a two-stage amplifier. The first-stage
@@ -237,8 +239,8 @@ The findings are listed below, most severe first within each group.
      - The output reset and the first-stage reset keep the hold step to 0.3
        V per side. With Cc2 at 6 pF the first stage slews at about 140 V/us
        (0.83 mA), about 2.2 ns for 0.3 V, inside the window.
-     - step's error at 10, 14 and 18 ns: worst 1.54 %, 0.152 % and
-       0.0208 % FS (CI run).
+     - step's error at 10, 14 and 18 ns: worst 1.47 %, 0.140 % and
+       0.0209 % FS (ss_hot, CI run).
    * - R3-1
      - blocker
      - At ff, 1.89 V, 125 C with low passives the amplifier lost its
@@ -310,7 +312,9 @@ The findings are listed below, most severe first within each group.
        kick scales with VDD and is largest at ff_cold, so the corner value
        bounds it. A load on GX raised XMGATE's gate to source to 1.97 V,
        and a dummy on P1B gained 6 mV, so neither was kept.
-     - switch_stress: 1.9405 V at ff_cold (CI run).
+     - switch_stress: 1.9437 V at ff_cold (CI run), read at reltol 1e-4;
+       the earlier 1.9405 V was read 2.9 mV low at the default tolerance
+       (Ocosh design failures, section 31).
        The planted fault (discharge NMOS body on the substrate) reads
        2.71 to 2.84 V and fails the row.
    * - R3-7
@@ -329,13 +333,15 @@ The findings are listed below, most severe first within each group.
      - major
      - The AC benches took their operating point from their own picture of
        the CMFB, so out_cm_op could not fail for a CMFB fault.
-     - Each AC bench first runs the clocked whole circuit for 20 holds,
+     - Each AC bench first runs the clocked whole circuit for 22 holds,
        takes the output CM and CMC from the last one, closes CMC at DC from
        that, and stops when its own operating point is more than 5 mV away.
        out_cm_op is the transient's figure.
      - A copy with the refresh capacitors' VBCM plates on VSS: hold_loop at
        tt gives out_cm_v 1.532 V and out_cm_op fails, while the AC margin
-       alone still read 81.0 deg.
+       alone still read 81.0 deg. Again with 22 holds at 2 ns and ctrl
+       (signoff sim at tt): out_cm_v 1.565 V, out_cm_op missed, phase
+       margin 84.2 deg.
    * - R3-9
      - major
      - sfdr passed a track-and-hold that attenuates or does not hold.

@@ -356,8 +356,9 @@ three conditions, signoff sim).
 31. Switch stress read low at the default tolerance, and CI over its limit
 -------------------------------------------------------------------------
 
-The CI run with the sequencer took 129 minutes on 8 cores, over CI's
-120-minute limit, and a later one with 16 jobs did not finish within it.
+An earlier CI job with the sequencer took 129 minutes on 8 cores, over
+CI's 120-minute limit, and a later one with 16 jobs did not finish within
+it.
 Most of it was the step bench at its 20 ps step limit (about 900 CPU
 seconds a run, rerun at every corner by the planted bootsw fault and by the
 model's comparison) and the long parked start of every whole-circuit
@@ -383,3 +384,5 @@ read 65.3 and 76.8 dB where the two read 65.4 and 78.3 dB. These
 comparisons were run with the ngspice settings that signoff gives its
 runs (the HSPICE compatibility mode among them); runs of the same decks
 without those settings drew other mismatch samples, and are not cited.
+With one job a core the CI job of this revision took 54 minutes (3243 s),
+still over the 30-minute aim (pending entry ci-time).

@@ -60,21 +60,21 @@ the run that made it. "CI run" is the whole sign-off of this revision's CI job (
 on a clean clone, in which the ota is the extracted layout (capacitance only), ctrl is its
 gate netlist of kit standard cells on transistors, and every other block is the schematic with
 estimated wire loads. The model rows come from the model's block runs at each corner, and
-model_agreement compares the model with a transistor step at a 100 ps step limit.
+model_agreement compares the model with the step bench run on transistors at the same corner.
 
 | Row | Limit | Worst value | At | Margin | Source and run |
 |---|---|---|---|---|---|
 | dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run, 5 values |
 | phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run, 5 values |
-| hold_error | <= 0.1 %FS | 0.0209 %FS | ss_hot | 0.0791 %FS | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| hold_error | <= 0.1 %FS | 0.0207 %FS | ss_hot | 0.0793 %FS | extracted ota, ctrl in transistors, step, CI run, 5 values |
 | hold_error_tt | <= 0.1 %FS | 0.0075 %FS | tt | 0.0925 %FS | extracted ota, ctrl in transistors, step, CI run |
 | sfdr | >= 60 dBc | 89.4 dBc | tt | 29.4 dBc | extracted ota, ctrl in transistors, sfdr, CI run |
 | rej_vdd | >= 36 dB | 59.6 dB | tt sample 3 | 23.6 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
-| rej_gnd | >= 36 dB | 71.1 dB | tt sample 6 | 35.1 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
+| rej_gnd | >= 36 dB | 71.2 dB | tt sample 6 | 35.2 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
 | noise | <= 250 uV | 219.1 uV | ff_hot, 125 C | 30.9 uV | model (estimate from .noise and kT/C), extracted ota blocks, CI run, 5 values |
 | power | <= 12 mW | 7.65 mW | tt | 4.35 mW | extracted ota, ctrl in transistors, sfdr, CI run |
-| model_agreement | <= 0.03 %FS | 0.0063 %FS | ss_hot | 0.0237 %FS | model against the step at 100 ps, extracted ota, CI run, 5 values |
-| switch_stress | <= 1.95 V | 1.9405 V | ff_cold | 0.0095 V | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| model_agreement | <= 0.03 %FS | 0.0064 %FS | ss_hot | 0.0236 %FS | model against the step bench, extracted ota, CI run, 5 values |
+| switch_stress | <= 1.95 V | 1.9437 V | ff_cold | 0.0063 V | extracted ota, ctrl in transistors, step, CI run, 5 values |
 | cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota (first-stage loop on the schematic core), cm_loop, CI run, 5 values |
 | startup | <= 0.1 %FS | 0.0140 %FS | ff_hot tramp 1e-08 | 0.0860 %FS | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
 | logic_bench | = 0 | 0 | no corner | 0 | RTL, Icarus, logic, CI run |
@@ -84,14 +84,14 @@ model_agreement compares the model with a transistor step at a 100 ps step limit
 | flow_setup | >= 0 ns | 37.386 ns | no corner | 37.386 ns | routed ctrl, slow and fast with 5 % derate, flow, CI run |
 | flow_hold | >= 0 ns | 0.204 ns | no corner | 0.204 ns | routed ctrl, slow and fast with 5 % derate, flow, CI run |
 | sfdr_model (stretch) | >= 66 dBc | 117.9 dBc | tt | 51.9 dBc | model, extracted ota blocks, CI run |
-| rej_vdd_45m (stretch) | >= 30 dB | 46.1 dB | tt sample 2 | 16.1 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
-| rej_gnd_45m (stretch) | >= 30 dB | 64.7 dB | tt sample 6 | 34.7 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
-| hold_error_nooffset (own) | <= 0.1 %FS | 0.0151 %FS | ff_hot sample 3 | 0.0849 %FS | extracted ota, ctrl in transistors, step_offset, CI run, 24 values |
+| rej_vdd_45m (stretch) | >= 30 dB | 46.3 dB | tt sample 8 | 16.3 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
+| rej_gnd_45m (stretch) | >= 30 dB | 64.6 dB | tt sample 6 | 34.6 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
+| hold_error_nooffset (own) | <= 0.1 %FS | 0.0160 %FS | ff_hot sample 3 | 0.0840 %FS | extracted ota, ctrl in transistors, step_offset, CI run, 24 values |
 | cm_recovery (own) | <= 30 mV | 16.0 mV | ss_hot | 14.0 mV | extracted ota, ctrl in transistors, cm_kick, CI run, 5 values |
-| reset_residue (own) | <= 1.2 mV | 0.091 mV | ss_cold | 1.109 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
-| top_plate_settling (own) | <= 0.3 mV | 0.166 mV | tt | 0.134 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| reset_residue (own) | <= 1.2 mV | 0.090 mV | ss_cold | 1.110 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
+| top_plate_settling (own) | <= 0.3 mV | 0.162 mV | ff_hot | 0.138 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
 | noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot, 125 C, 1.89 V | 30.9 uV | extracted ota, hold_loop, CI run, 10 values |
-| out_cm_op (own) | 0.87 to 0.93 V | 0.8922 V | ss_cold | 0.0222 V | extracted ota, hold_loop, CI run, 5 values |
+| out_cm_op (own) | 0.87 to 0.93 V | 0.8923 V | ss_cold | 0.0223 V | extracted ota, hold_loop, CI run, 5 values |
 | ready_hold_error (own) | <= 0.1 %FS | 0.0202 %FS | ss_hot tramp 1e-08 | 0.0798 %FS | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
 | ready_cm_error (own) | <= 30 mV | 13.2 mV | ss_cold tramp 1e-06 | 16.8 mV | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
 | ctrl_run_delay (own) | >= 8 cycles | 10 cycles | ff_cold | 2 cycles | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
@@ -116,9 +116,8 @@ make test
 `make test` runs the pytest tests of the project's own measurements, builds the ota layout
 (`make layout`), runs `signoff run` on `signoff/ocosh.toml` (the whole circuit at every
 corner) and on `signoff/ota.toml` (the drawn ota: DRC, LVS, extraction and its own row), and
-prints `signoff/pending`. The CI job took 129 minutes on 8 cores with 8 jobs (CI run), over
-its 30-minute aim and CI's 120-minute limit, most of it the step bench and the planted faults'
-reruns of it; make now runs signoff with 16 jobs (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
+prints `signoff/pending`. The CI job took 54 minutes on 8 cores with one job a core (CI run),
+within CI's 120-minute limit but over its 30-minute aim (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
 `make crossings` reruns the crossing benches outside CI and rewrites `doc/crossings.rst`.
 `make logic-bench` runs ctrl's Icarus testbenches, `make flow` its OpenROAD flow, and
 `make ctrl-spice` copies the flow's gate netlist to `netlist/ctrl.spice`. `make plots` remakes
