@@ -5,8 +5,8 @@ CONFIG  := signoff/ocosh.toml
 CONFIGS := signoff/ocosh.toml signoff/ota.toml
 PYTHON  := python3
 MAINOUT := build/main
-# One ngspice run a core. The same benches took 6207 s in a CI run with 16
-# jobs and 4900 s with 8 jobs on a clean clone on 8 cores.
+# One ngspice run a core. The benches before the 0.2 ns step bench took
+# 6207 s in a CI run with 16 jobs and 4900 s with 8 jobs on 8 cores.
 JOBS    ?= $(shell nproc)
 LOGIC   := build/logic
 

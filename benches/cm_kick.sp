@@ -58,8 +58,8 @@ ckickn kick outn  {ckick}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(vcm) v(rdy) v(outp) v(outn)
-* A 0.5 ns step limit reads cm_err_mv within 0.12 mV of a 100 ps run at tt
-* and ss_cold, in a quarter of its time.
+* A 0.5 ns step limit read cm_err_mv within 0.06 mV of 100 ps runs at every
+* corner, in a third of the time.
 tran 100p $&tstop 0 0.5n
 let half  = mean(v(vdd))/2
 let outcm = (v(outp) + v(outn))/2 - v(vcm)

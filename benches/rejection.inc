@@ -34,6 +34,14 @@
 .csparam holdlimit   = {holdlimit}
 .csparam offsetbound = {offsetbound}
 
+* ---- drift ----
+* The tone repeats every four samples, so heldk[k+4] - heldk[k] is free of
+* it. A drift of d per sample puts about 1.4 d into bin 4, so more than
+* 60 uV over four samples (0.6 dB at the 36 dB limit) voids the run. The
+* 32 mismatch runs at tt read at most 17.4 uV.
+.param driftbound = 60u
+.csparam driftbound = {driftbound}
+
 * ============================================================================
 * Reference and control
 * ============================================================================
@@ -66,13 +74,11 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * 5 MHz tone falls in bin 4, and 45 MHz aliases to 45 - 40 = 5 MHz, also
 * bin 4. Both are coherent over the 800 ns record, so no window is needed,
 * and the tone, four whole periods of the record, leaves its mean. The
-* offset falls in bin 0. A second run without the tone, once subtracted
-* here, read 1.6 to 2.0 uV at bin 4 and a drift below 0.1 uV per sample
-* (tt, sample 1): the simulator's floor, not a start-up residue, so the
-* single record is judged.
+* offset falls in bin 0. The record is judged alone, because a tone-free
+* run read only the simulator's floor at bin 4 (Ocosh design failures,
+* section 31).
 .control
 set num_threads=1
-let amplitude = tone
 save v(outp) v(outn) v(inp) v(inn) v(rdy)
 
 * A 0.5 ns step limit reads rej_db 0.3 dB lower than a 0.1 ns run at tt,
@@ -133,13 +139,32 @@ if valid = 1
   end
 end
 
+* ---- drift over four samples ----
+if valid = 1
+  let drift = 0
+  let k = 0
+  while k < nrecord - 4
+    let step4 = abs(heldk[k+4] - heldk[k])
+    if step4 > drift
+      let drift = step4
+    end
+    let k = k + 1
+  end
+  let drift_uv = 1e6*drift
+  echo "drift_uv = $&drift_uv"
+  if drift > driftbound
+    echo "rejection: the record drifts by $&drift_uv uV over four samples"
+    let valid = 0
+  end
+end
+
 * ---- tone at bin 4 ----
 if valid = 1
   let n       = vector(nrecord)
   let re      = 2*mean(heldk*cos(2*pi*tonebin*n/nrecord))
   let im      = 2*mean(heldk*sin(2*pi*tonebin*n/nrecord))
   let toneout = sqrt(re*re + im*im)
-  let rej_db  = 20*log10(amplitude/toneout)
+  let rej_db  = 20*log10(tone/toneout)
   echo "rej_db = $&rej_db"
 end
 

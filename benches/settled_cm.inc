@@ -12,12 +12,13 @@
 * Timing
 * ============================================================================
 * CLK falls through 50 % at t0 = 25 ns + k * 50 ns and PD is released at
-* 30 ns. ctrl releases the clocks and PARK at 600 ns, before the 13th hold,
-* and the CMFB's refresh leaves 40 % of any CM error after each cycle. Each
-* hold is read 24 ns after t0, just before track, and the last two reads
-* must agree within settlebound. At tt the output CM moved 0.07 mV from the
-* 19th to the 20th hold and 0.01 mV from the 22nd to the 28th, so 22 holds
-* leave the settled CM within 0.1 mV of its end value.
+* 30 ns. ctrl releases the clocks and PARK at 600 ns, before the hold at
+* 625 ns, and the CMFB's refresh leaves 40 % of any CM error after each
+* cycle. Each hold is read 24 ns after t0, just before track, and the last
+* two reads must agree within settlebound. At tt the output CM moved
+* 0.07 mV from the read at 949 ns to the one at 999 ns, and at most 0.01 mV
+* from 1099 ns to 1399 ns, so reads up to 1099 ns (22 holds) leave it
+* within 0.1 mV of its end value.
 .param trperiod = 50n  tredge = 125p  trrelease = 30n
 .param trholds  = 22   settlebound = 0.5m
 .param trstop   = {25n + trholds*trperiod}
@@ -55,9 +56,10 @@ xtrln   troutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * operating point of the whole netlist, the bench's circuit included, it
 * stopped on a too small timestep at the PD edge (xtr.xclk.pdb) at tt. A
 * 0.5 ns step limit reads the settled CM within 0.03 mV of a 0.1 ns run at
-* tt, in 40 % of its time; a 2 ns limit reads it within 0.02 mV of 0.5 ns
-* at tt and ss_cold, with two thirds of the Newton iterations, since the
-* clocks' edges set the steps once they run. The save list is cleared
+* tt, in 40 % of its time. 22 holds at a 2 ns limit read it within
+* 0.08 mV, the phase margin within 0.01 degree and the noise estimate
+* within 0.02 uV of 28 holds at 0.5 ns (every hold_loop run), and each
+* hold_loop run took about half its former time. The save list is cleared
 * afterwards, so the bench's own analyses keep every vector.
 .control
 set num_threads=1

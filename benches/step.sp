@@ -33,7 +33,7 @@ vdiffn inns vcms pulse({fs/4}  {-fs/4} {0.75*period-edge/2} {edge} {edge} {perio
 * ============================================================================
 * The stress peaks within 1 ns of every P1 and P2 edge once the clocks run,
 * the same at every edge. At the default reltol of 1e-3 its reading at
-* ff_cold moved between 1.938 and 1.945 V with the step limit (20 ps to
+* ff_cold moved between 1.938 and 1.944 V with the step limit (20 ps to
 * 0.5 ns), and 20 ps read 1.9405 V; with reltol 1e-4 it reads 1.9434 to
 * 1.9437 V from 20 ps to 0.5 ns. With reltol 1e-4, the 0.2 ns limit keeps
 * the hold error within 3e-4 %FS and the errors at 10 and 14 ns within

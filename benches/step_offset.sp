@@ -87,9 +87,8 @@ vdiffn inns vcms pwl(0 {fs/4}
 set num_threads=1
 set judged = ( 14 15 16 17 )
 save v(vdd) v(clk) v(rdy) v(inp) v(inn) v(outp) v(outn)
-* A 0.5 ns step limit reads hold_err_nooffset within 1e-4 %FS and the
-* offset within 2 uV of a 100 ps run (tt, ss_cold and ff_hot, one sample
-* each), in 40 % of its time.
+* A 0.5 ns step limit read hold_err_nooffset within 1e-3 %FS and the offset
+* within 6 uV of 100 ps runs (all 24 mismatch runs), in a third of the time.
 tran 100p $&tstop 0 0.5n
 .endc
 

@@ -671,9 +671,9 @@ SFDR is an upper bound.
 
 The figures below come from the model bench of the CI run at each
 condition, with the ota extracted and ctrl in the transistor step, which
-is the step bench itself (Ocosh design failures, section 31). ss_hot and ff_hot are the noise row's
-125 C runs of ss_cold and ff_cold, which give the same figures because the
-passives of each pair are alike. The noise row is judged at 125 C only, and
+is the step bench itself (Ocosh design failures, section 31). ss_hot and
+ff_hot are the noise row's 125 C runs of ss_cold and ff_cold, which give
+the same figures because the passives of each pair are alike. The noise row is judged at 125 C only, and
 its worst is 219.1 uV at ff_hot, as the noise_estimate row gives.
 
 .. list-table::

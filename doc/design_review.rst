@@ -55,7 +55,7 @@ The findings are listed below, most severe first within each group.
      - cm_loop checks the sign of each CM loop at 1 kHz before it prints the
        worse margin: both loops negative at every corner, worse margin
        55.1 deg at ss_cold (CI run). cm_kick throws the output CM
-       at least 0.3 V up and down: within 16.2 mV of VCM 18 ns later
+       at least 0.3 V up and down: within 16.0 mV of VCM 18 ns later
        at every corner, worst at ss_hot (row cm_recovery, CI run).
    * - DR-2
      - blocker
@@ -65,8 +65,8 @@ The findings are listed below, most severe first within each group.
        the input that inverts its own output (TPP on the ota's INN).
      - ota_ol prints the INP-to-OUTP phase at low frequency: -0.17 to -0.49 deg at
        every corner. hold_loop checks the sign before the margin: negative at
-       every corner, margin 81.6 (ff_hot) to 87.0 (ss_hot) deg.
-       step, tt: 0.0081 % FS (CI run).
+       every corner, margin 81.6 (ff_hot) to 87.1 (ss_hot) deg.
+       step, tt: 0.0075 % FS (CI run).
    * - DR-3
      - blocker
      - The noise budget left out the feedback factor on kT/C, the second
@@ -114,8 +114,8 @@ The findings are listed below, most severe first within each group.
      - Top-plate, flip, reset, first-stage reset and CMFB switches are lvt
        devices with their bodies tied to their sources, sized at ss_cold.
      - step prints the top plate's distance from VCM at the P1E edge: at
-       most 0.171 mV (row top_plate_settling, CI run). The crossing sweep
-       of Ron at ss_cold and 1.71 V (Ocosh crossings, section 5): flip gate
+       most 0.162 mV (ff_hot, row top_plate_settling, CI run). The
+       crossing sweep of Ron at ss_cold and 1.71 V (Ocosh crossings, section 5): flip gate
        187 ohm, top plate 2,238 ohm, output reset 976 ohm at worst
        over their signal ranges. The output reset, now 8 um, meets its
        1 kohm target. The top-plate switch exceeds its 2 kohm target at the
@@ -162,8 +162,8 @@ The findings are listed below, most severe first within each group.
        in track (new ota port P1E). A mismatch row of the project's own
        judges the hold error less the settled offset.
      - step prints the differential output at the P1E falling edge: at most
-       0.068 mV (ss_hot, row reset_residue, CI run). The mismatch row
-       hold_error_nooffset: at most 0.0156 % FS (ff_hot sample 8, CI run) over
+       0.090 mV (ss_cold, row reset_residue, CI run). The mismatch row
+       hold_error_nooffset: at most 0.0160 % FS (ff_hot sample 3, CI run) over
        8 samples at each of tt, ss_cold and ff_hot.
    * - R2-2
      - major
@@ -187,7 +187,7 @@ The findings are listed below, most severe first within each group.
        at ss_hot, because the second stage turns its resistance into a
        Miller capacitance on the outputs (Ocosh design failures, section 8).
      - step prints the differential output at the P1E falling edge at every
-       corner: at most 0.068 mV (ss_hot, row reset_residue, CI run).
+       corner: at most 0.090 mV (ss_cold, row reset_residue, CI run).
        The switch is now 96 um wide, because Cc2 at 6 pF multiplies its
        residue four times more. The output reset was widened from 5 to
        8 um for a residue of 1.57 mV at ss with low passives, -40 C
@@ -202,7 +202,7 @@ The findings are listed below, most severe first within each group.
        The judged window is compared against that offset.
      - step_offset prints how far the settled error moves over the last 100
        ns of each long hold: at most 1.9 uV. Row hold_error_nooffset:
-       0.0156 % FS (ff_hot sample 8, CI run).
+       0.0160 % FS (ff_hot sample 3, CI run).
    * - CR-3
      - blocker
      - With the amplifier at 246 uV the hold noise at 125 C is about 274 uV
@@ -220,7 +220,7 @@ The findings are listed below, most severe first within each group.
      - The second stage was rebiased with S2 near 0.26 V at tt: XM21 keeps
        at least 127 mV past Vdsat at the five corners (S2 0.205 V at
        ss_cold, schematic operating points).
-     - cm_kick: within 16.2 mV of VCM 18 ns after a kick of at least
+     - cm_kick: within 16.0 mV of VCM 18 ns after a kick of at least
        0.3 V at every corner, worst at ss_hot (row cm_recovery, CI run).
    * - CR-5
      - major
@@ -292,7 +292,7 @@ The findings are listed below, most severe first within each group.
        offset-free row ran at tt only.
      - hold_error_nooffset runs at tt, ss_cold and ff_hot, 8 samples each,
        and step_offset prints the offset it removes.
-     - hold_error_nooffset: worst 0.0156 % FS (ff_hot sample 8, CI run). Offset
+     - hold_error_nooffset: worst 0.0160 % FS (ff_hot sample 3, CI run). Offset
        mean and standard deviation in Ocosh circuit design, section 6.
    * - R3-5
      - major
@@ -323,12 +323,14 @@ The findings are listed below, most severe first within each group.
      - No rej_db is printed unless RDY rises before the record, the
        record's mean offset is within 5 mV (the step_offset mismatch runs
        reach -4.3 mV) and every held sample is within 1.2 mV of the sampled
-       level plus that offset. The tone is judged on the one record; a
-       second, tone-free run, first subtracted here, read only the
-       simulator's floor (Ocosh design failures, section 31).
+       level plus that offset. The tone is judged on the one record,
+       because a tone-free run, once subtracted from it, read only the
+       simulator's floor, and a drift of more than 60 uV between samples
+       four apart voids the run (Ocosh design failures, section 31).
      - A copy with PD held high: RDY never rises, no rej_db, all four
        rejection rows not measured (signoff sim at tt, two samples each,
-       one record).
+       one record). A copy whose input ramps 1.6 mV over the record:
+       drift 421 uV over four samples, no rej_db (signoff sim at tt).
    * - R3-8
      - major
      - The AC benches took their operating point from their own picture of
@@ -350,7 +352,7 @@ The findings are listed below, most severe first within each group.
        9.69 MHz through 1.19 kohm and 1 pF) from 0.6 V.
      - tests/test_spectrum.py: a clean record at a twentieth of full scale
        and a flat record both fail. sfdr: fundamental 0.5993 V at tt
-       (0.70 mV off 0.6 V), sfdr 89.7 dBc (CI run).
+       (0.70 mV off 0.6 V), sfdr 89.4 dBc (CI run).
    * - R3-10
      - minor
      - Bias and tail devices short of their 50 mV past Vdsat, IBIAS 27.5 uA

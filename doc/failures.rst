@@ -354,35 +354,42 @@ and returns to that plot, which holds in both cases (hold_loop at tt, all
 three conditions, signoff sim).
 
 31. Switch stress read low at the default tolerance, and CI over its limit
--------------------------------------------------------------------------
+--------------------------------------------------------------------------
 
 An earlier CI job with the sequencer took 129 minutes on 8 cores, over
 CI's 120-minute limit, and a later one with 16 jobs did not finish within
-it.
-Most of it was the step bench at its 20 ps step limit (about 900 CPU
-seconds a run, rerun at every corner by the planted bootsw fault and by the
-model's comparison) and the long parked start of every whole-circuit
-bench. Runs of the step deck at ff_cold showed that the stress peaks within
-1 ns of every P1 and P2 edge once the clocks run, the same at each edge,
-and that at ngspice's default reltol of 1e-3 its reading moved between
-1.9381 and 1.9442 V with the step limit alone (20 ps, 50 ps, 0.1 and
-0.5 ns): the tolerance, not the step, set it, and the 20 ps run of the CI
-read 1.9405 V, 2.9 mV below the 1.9435 V of 20 ps at reltol 1e-4. With
-reltol 1e-4 the readings agree within 0.3 mV from 20 ps to 0.5 ns (1.9434
-to 1.9437 V). The step bench now runs at reltol 1e-4 with a 0.2 ns limit,
-in a fifth of the Newton iterations, and the stress reads 1.9437 V at
-ff_cold against the 1.95 V limit. The model's comparison runs the step
-bench as it is. step_offset and cm_kick moved from 100 ps to 0.5 ns
-(hold_err_nooffset within 3e-4 % FS, cm_err_mv within 0.02 mV, tt and
-ss_cold); the settled-CM transient of the AC benches runs 22 holds at a
-2 ns limit (settled CM within 0.08 mV, phase margin within 0.01 degree,
-noise estimate within 0.003 uV, tt and ss_cold); and the rejection benches
-judge one record, because the tone-free second run read only the
-simulator's floor at the tone's bin (0.2 and 0.5 uV at 5 MHz on VDD and
-ground, sample 1 at tt, with a drift below 0.1 uV per sample); one record
-read 65.3 and 76.8 dB where the two read 65.4 and 78.3 dB. These
-comparisons were run with the ngspice settings that signoff gives its
-runs (the HSPICE compatibility mode among them); runs of the same decks
-without those settings drew other mismatch samples, and are not cited.
-With one job a core the CI job of this revision took 54 minutes (3243 s),
-still over the 30-minute aim (pending entry ci-time).
+it. Most of it was the step bench at its 20 ps step limit (about 900 CPU
+seconds a run, rerun at every corner by the planted bootsw fault, and as a
+100 ps copy by the model's comparison) and the long parked start of every
+whole-circuit bench. Runs of the step deck at ff_cold showed that the
+stress peaks within 1 ns of every P1 and P2 edge once the clocks run, the
+same at each edge, and that at ngspice's default reltol of 1e-3 its reading
+moved between 1.9381 and 1.9442 V with the step limit alone (20 ps, 50 ps,
+0.1 and 0.5 ns). The tolerance, not the step, set it, and the 20 ps run of
+the CI read 1.9405 V, 2.9 mV below the 1.9435 V of 20 ps at reltol 1e-4.
+With reltol 1e-4 the readings agree within 0.3 mV from 20 ps to 0.5 ns
+(1.9434 to 1.9437 V). The step bench now runs at reltol 1e-4 with a 0.2 ns
+limit, in a fifth of the Newton iterations, and the stress reads 1.9437 V
+at ff_cold against the 1.95 V limit. The model's comparison runs the step
+bench as it is.
+
+The other benches were compared run by run between the CI runs before and
+after the change. step_offset and cm_kick moved from 100 ps to 0.5 ns
+(hold_err_nooffset within 1e-3 % FS and the offset within 6 uV over the 24
+mismatch runs, cm_err_mv within 0.06 mV). The settled-CM transient of the
+AC benches runs 22 holds at a 2 ns limit in place of 28 at 0.5 ns (settled
+CM within 0.08 mV, phase margin within 0.01 degree, noise estimate within
+0.02 uV over the 15 hold_loop runs). The rejection benches judge one
+record, because the tone-free second run read only the simulator's floor
+at the tone's bin (0.2 and 0.5 uV at 5 MHz on VDD and ground, sample 1 at
+tt, with a drift below 0.1 uV per sample), where one record read 65.3 and
+76.8 dB and the two read 65.4 and 78.3 dB. Readings above about 75 dB are
+set by that floor. A drift along the record would reach the tone's bin, so
+each run is void if any two samples four apart, which the tone leaves
+alone, differ by more than 60 uV (at most 17.4 uV over the 32 runs at tt,
+0.6 dB at the 36 dB limit). The single-run comparisons were made
+with the ngspice settings that signoff gives its runs (the HSPICE
+compatibility mode among them). Runs of the same decks without those
+settings drew other mismatch samples and are not cited. With one job a
+core the CI job took 54 minutes (3243 s), still over the 30-minute aim
+(pending entry ci-time).

@@ -289,12 +289,11 @@ def test_step_deck_takes_the_corner_netlists(tmp_path):
 
 
 def test_step_deck_keeps_the_bench_transient_and_tolerance(tmp_path):
-    bench = (ROOT / "benches" / "step.sp").read_text().splitlines()
-    kept = [line for line in bench if line.startswith(("tran ", ".options"))]
-    assert any(line.startswith("tran ") for line in kept)
     deck = stepbench.step_deck(ROOT / "benches" / "step.sp", tmp_path / "h", tmp_path / "n", ROOT)
-    made = [line for line in deck.splitlines() if line.startswith(("tran ", ".options"))]
-    assert made == kept
+    lines = [line.strip().lower() for line in deck.splitlines()]
+    tolerance = lines.index(".options reltol=1e-4")
+    assert tolerance < lines.index(".control")
+    assert "tran 20p $&tstop 0 0.2n" in lines
 
 
 def test_step_deck_without_the_top_level_include_is_refused(tmp_path):
