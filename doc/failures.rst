@@ -391,5 +391,5 @@ alone, differ by more than 60 uV (at most 17.4 uV over the 32 runs at tt,
 with the ngspice settings that signoff gives its runs (the HSPICE
 compatibility mode among them). Runs of the same decks without those
 settings drew other mismatch samples and are not cited. With one job a
-core the CI job took 54 minutes (3243 s), still over the 30-minute aim
+core the CI job took 54 minutes (3245 s), still over the 30-minute aim
 (pending entry ci-time).
