@@ -15,10 +15,7 @@
 * 30 ns. ctrl releases the clocks and PARK at 600 ns, before the hold at
 * 625 ns, and the CMFB's refresh leaves 40 % of any CM error after each
 * cycle. Each hold is read 24 ns after t0, just before track, and the last
-* two reads must agree within settlebound. At tt the output CM moved
-* 0.07 mV from the read at 949 ns to the one at 999 ns, and at most 0.01 mV
-* from 1099 ns to 1399 ns, so reads up to 1099 ns (22 holds) leave it
-* within 0.1 mV of its end value.
+* two reads must agree within settlebound.
 .param trperiod = 50n  tredge = 125p  trrelease = 30n
 .param trholds  = 22   settlebound = 0.5m
 .param trstop   = {25n + trholds*trperiod}

@@ -361,7 +361,8 @@ CI's 120-minute limit, and a later one with 16 jobs did not finish within
 it. Most of it was the step bench at its 20 ps step limit (about 900 CPU
 seconds a run, rerun at every corner by the planted bootsw fault, and as a
 100 ps copy by the model's comparison) and the long parked start of every
-whole-circuit bench. Runs of the step deck at ff_cold showed that the
+whole-circuit bench. Runs of the step deck at ff_cold, with the ota
+extracted and the other blocks on the schematic, showed that the
 stress peaks within 1 ns of every P1 and P2 edge once the clocks run, the
 same at each edge, and that at ngspice's default reltol of 1e-3 its reading
 moved between 1.9381 and 1.9442 V with the step limit alone (20 ps, 50 ps,
@@ -374,7 +375,7 @@ at ff_cold against the 1.95 V limit. The model's comparison runs the step
 bench as it is.
 
 The other benches were compared run by run between the CI runs before and
-after the change. step_offset and cm_kick moved from 100 ps to 0.5 ns
+after the change, with the ota extracted. step_offset and cm_kick moved from 100 ps to 0.5 ns
 (hold_err_nooffset within 1e-3 % FS and the offset within 6 uV over the 24
 mismatch runs, cm_err_mv within 0.06 mV). The settled-CM transient of the
 AC benches runs 22 holds at a 2 ns limit in place of 28 at 0.5 ns (settled
