@@ -61,8 +61,23 @@ char:
 	$(PYTHON) char/run.py
 
 # ---- ota layout ----
+# Both configurations simulate OTA_MERGED, so its source is extracted with
+# ota_netlist emptied: signoff extract refuses a named netlist that does not
+# exist yet, and writes a named one in place of Magic's. Both outputs are
+# removed first, so no step that fails leaves a stale ota to simulate.
+# A layout that does not match its schematic stops the extraction but not
+# make, because the sign-off's lvs must still judge its GDS (the planted
+# layout fault); the sign-off then finds no merged netlist to simulate.
+OTA_EXTRACTED := build/extracted/ota.spice
+OTA_MERGED    := build/extracted/ota_merged.spice
+
 layout: deps
 	$(PYTHON) layout/ota.py build/gds/ota.gds
+	rm -f $(OTA_EXTRACTED) $(OTA_MERGED)
+	-signoff extract -D ota_netlist= --out build/extract signoff/ota.toml ota
+	if [ -f $(OTA_EXTRACTED) ]; then \
+	  $(PYTHON) tools/merge_fingers.py $(OTA_EXTRACTED) $(OTA_MERGED); \
+	fi
 
 # ---- power-up sequencer ----
 # The figures are printed whatever they are, so a failing bench still exits 0;
