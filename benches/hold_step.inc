@@ -10,7 +10,11 @@
 * Supply, reference and control
 * ============================================================================
 .csparam trelease = {trelease}
-vsup   vdd  0    {vdd}
+
+* The tone on VDD is off unless a row sets vtone. Its crests fall on the
+* P1 edges at 50 ns + k * 200 ns, where the boosted gates are kicked.
+.param vtone = 0
+vsup   vdd  0    sin({vdd} {vtone} 5meg)
 vgnd   vss  0    0
 vref   vcms 0    {vcm}
 rvcm   vcms vcm  50

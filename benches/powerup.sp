@@ -62,12 +62,18 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * Run and measurements
 * ============================================================================
 .control
+set stress_currents
+.endc
+.include stress.inc
+
+.control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(rdy) v(vdd) v(xdut.en_bias) v(xdut.run)
 
 * A 0.5 ns step limit gives the judged hold error within 2e-4 %FS of a
 * 0.1 ns run at tt, in a third of its time.
 tran 0.5n $&tstop uic
+write stress.raw
 
 * ---- sampled input at t0 ----
 let vin = v(inp) - v(inn)

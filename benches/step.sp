@@ -41,6 +41,8 @@ vdiffn inns vcms pulse({fs/4}  {-fs/4} {0.75*period-edge/2} {edge} {edge} {perio
 * iterations.
 .options reltol=1e-4
 
+.include stress.inc
+
 * Each bootsw device is named with its kit model. Its stress comes from the
 * operating-point vectors of the device itself (vgs, vds, vbs), so a terminal
 * moved in the netlist is seen without editing this list.
@@ -71,7 +73,9 @@ save v(vdd) v(clk) v(rdy) v(inp) v(inn) v(vcm) v(outp) v(outn)
 foreach device $stressed
   save $device$pvgs $device$pvds $device$pvbs
 end
+
 tran 20p $&tstop 0 0.2n
+write stress.raw
 .endc
 
 .include hold_step.inc

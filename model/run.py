@@ -34,6 +34,10 @@ FIT_SPAN = 5.0
 FIT_TOLERANCE = 0.03
 FIT_FROM = 1e4
 
+# ---- noise operating point ----
+# Probed nodes of the noise run may sit at most this far from the op.
+NOISE_OP_BOUND_MV = 1.0
+
 
 class ModelError(Exception):
     pass
@@ -119,6 +123,11 @@ def model_figures(values, folder):
     (i_tail, i_sink, i_load, cc2, beta, cs, cl, csense, temp_k, band_uv, start) = spice.require(
         values, ("i_tail_a", "i_sink2_a", "i_load_a", "cc2_f", "beta", "cs_f", "cl_f",
                  "csense_f", "temp_k", "noise_band_uv", "p2_delay_s"), "block runs")
+    # The noise run must find the operating point of the op before it, not
+    # one from ngspice's transient fallback.
+    (noise_op_dev,) = spice.require(values, ("noise_op_dev_mv",), "block runs")
+    if not 0 <= noise_op_dev <= NOISE_OP_BOUND_MV:
+        raise ModelError(f"the noise run's operating point is {noise_op_dev:.3g} mV off the op")
     if not 0.5 < beta < 1.0:
         raise ModelError(f"feedback factor {beta:.4g} is outside 0.5 to 1")
     if not 0 < start < 5e-9:
@@ -157,6 +166,7 @@ def model_figures(values, folder):
         "err14_model_pct": 100 * err14 / FULL_SCALE,
         "noise_uv": 1e6 * total,
         "noise_band_uv": band_uv,
+        "noise_op_dev_mv": noise_op_dev,
         "ktc_uv": 1e6 * ktc,
         "sfdr_dbc": spurious,
         "beta": beta,
@@ -188,9 +198,12 @@ def model_figures(values, folder):
 def transistor_step(folder, header, cells):
     run = folder / "step"
     run.mkdir(exist_ok=True)
-    deck = run / "step.sp"
+    # The step deck lists its device nets from run.sp, the name that signoff
+    # gives a deck, and writes them to stress.raw, which is not needed here.
+    deck = run / "run.sp"
     deck.write_text(stepbench.step_deck(ROOT / "benches" / "step.sp", header, cells, ROOT))
     values = spice.figures(spice.run(deck, run))
+    (run / "stress.raw").unlink(missing_ok=True)
     return spice.require(values, stepbench.NAMES, "step")
 
 

@@ -20,7 +20,8 @@ def step_deck(bench, header, netlist, root):
     """The step bench with the corner's header and netlist in place of its
     top-level include, and its other includes by absolute path."""
     bench = Path(bench)
-    lines = bench.read_text().splitlines()
+    # signoff puts the project's root for $ROOT in a deck, so the model does too
+    lines = bench.read_text().replace("$ROOT", str(Path(root).resolve())).splitlines()
     found = False
     out = []
     for line in lines:
