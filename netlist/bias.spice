@@ -24,11 +24,21 @@ XM18     IBIAS  QG     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 a
 XR2      Y      VSS    VSS    sky130_fd_pr__res_high_po w=0.35 l=56  $ sets the threshold share
 
 * ---- start-up ----
-XM6      ST     PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, L 8 um keeps it near 1 uA
+* Each weak pull-up is switched on PD at its supply end. Its long channel
+* forms as its source rises, while the slow release of PD (ocosh) still
+* holds ST and SQ low through XM13 and XM24. A long pull-up gated by PD
+* itself took its channel charge from ST and SQ and dipped both 0.47 V
+* below VSS.
+* XM8 lifts N1 itself, so the mirror turns on from the diode side. Pulling
+* PG down instead drew XM3's channel charge out of N1 and took it 0.3 V
+* below VSS.
+XM6      STP    PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ raises STP within the release, before XM13 lets go
+XM6L     ST     VSS    STP    VDD    sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, about 4 uA, L 2 um for little channel charge
 XM7      ST     N1     VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears ST once N1 is up
-XM8      PG     ST     VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ kicks current into XM1
-XM19     SQ     PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, as XM6
-XM20     SQ     X      VSS    VSS    sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears SQ once X is up
+XM8      VDD    ST     N1     VSS    sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts N1, a follower that stops near ST less Vt
+XM19     SQP    PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM6
+XM19L    SQ     VSS    SQP    VDD    sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, as XM6L
+XM20     SQ     X      VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears SQ once X is up, well over XM19L's current
 XM21     VDD    SQ     X      VSS    sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts X out of the zero state
 
 * ---- power-down ----
@@ -36,10 +46,12 @@ XM9      PDB    PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=
 XM10     PDB    PD     VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM11     PG     PDB    VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror off
 XM12     N1     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM13     ST     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13     ST     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, its channel charge dips ST at release
 XM22     QG     PDB    VDD    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM23     X      PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM24     SQ     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM24     SQ     PD     VSS    VSS    sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, as XM13
+XMCST    VSS    ST     VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 18 fF against the charge left at release
+XMCSQ    VSS    SQ     VSS    VSS    sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- wire loads ----
 CW1      N1     VSS    2f
@@ -51,5 +63,7 @@ CW6      X      VSS    2f
 CW7      Y      VSS    2f
 CW8      QG     VSS    2f
 CW9      SQ     VSS    2f
+CW10     STP    VSS    2f
+CW11     SQP    VSS    2f
 .ends bias
 

@@ -76,10 +76,16 @@ XCMFB   VDD  VSS   OUTP  OUTN  VCM   VBCM  CMC   P1    P1B   P2    P2B   PARK  c
 * The bias starts on EN_BIAS, and the phases and PARK stay parked until RUN,
 * so the CMFB is released only once the ota's bias nodes have settled.
 XCTRL   VDD  VSS   CLK   PD    EN_BIAS RUN RDY ctrl
-XMBPN   BIASPD EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum inverter
-XMBPP   BIASPD EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCPN   CLKPD  RUN     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum inverter
-XMCPP   CLKPD  RUN     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMBPL releases the bias over about 30 ns. The start-up pull-ups then take
+* their channel charge while the PD pull-downs still hold ST and SQ, which a
+* 0.7 ns release took 0.47 V below VSS. Power-down stays fast through XMBPP.
+* The long device is always on, so its channel charge never reaches
+* BIASPD, which a long device switched on EN_BIAS kicked 0.26 V above VDD.
+XMBPN   BIASPD EN_BIAS BPS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum switch
+XMBPL   BPS    VDD     VSS VSS sky130_fd_pr__nfet_01v8 L=8    W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow release, about 5 uA
+XMBPP   BIASPD EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCPN   CLKPD  RUN     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds CLKPD against the clock edges on clkgen's 12 um PD gate
+XMCPP   CLKPD  RUN     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ---- bias and phases -----------------------------------------------------
 XBIAS   VDD  VSS   BIASPD IBIAS bias
@@ -117,6 +123,7 @@ CWRDY   RDY   VSS  30f
 CWEN    EN_BIAS VSS 10f
 CWRUN   RUN   VSS  10f
 CWBPD   BIASPD VSS 10f
+CWBPS   BPS   VSS  2f
 CWCPD   CLKPD VSS  10f
 CWOUTP  OUTP  VSS  30f
 CWOUTN  OUTN  VSS  30f
