@@ -64,6 +64,20 @@ lon      outn   ocm   1G
 vshift   ocm    cmcdc 0.25
 lcmc     cmcdc  cmc   1G
 
+* ---- operating-point probes ----
+* A minimum NMOS on each node, its drain, source and body on ground, keeps
+* the node's voltage as its own vgs for the operating point of the last
+* analysis, which .ac and .noise each find anew. Outputs, first-stage
+* outputs, CMC and the tail, as in the vector settled.
+xprobe1  0 outp            0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe2  0 outn            0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe3  0 xota.xp         0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe4  0 xota.xn         0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe5  0 cmc             0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe6  0 xota.xcore_tail 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.param opbound = 3m
+.csparam opbound = {opbound}
+
 * ---- absolute temperature for kT ----
 btk      tk     0     v = temper + 273.15
 
@@ -79,7 +93,27 @@ if $settled_ok = 0
 end
 let shift = $settled_cm - $settled_cmc
 alter vshift dc = $&shift
+
+* ---- every analysis against the settled holds ----
+* opdev is the largest distance of a probed node from the settled holds
+* over this operating point and those of the four analyses below. More than
+* opbound means that an analysis found another state of the circuit, such
+* as one from ngspice's transient fallback, and the bench then prints no
+* phase margin or noise.
+set pvgs = "[vgs]"
+set probes = ( @m.xprobe1.msky130_fd_pr__nfet_01v8 @m.xprobe2.msky130_fd_pr__nfet_01v8
++ @m.xprobe3.msky130_fd_pr__nfet_01v8 @m.xprobe4.msky130_fd_pr__nfet_01v8
++ @m.xprobe5.msky130_fd_pr__nfet_01v8 @m.xprobe6.msky130_fd_pr__nfet_01v8 )
+set opdev = 0
 op
+let k = 1
+foreach probe $probes
+  let dev = abs($probe$pvgs - $settled_levels[$&k])
+  if dev > $opdev
+    set opdev = "$&dev"
+  end
+  let k = k + 1
+end
 let out_cm_v      = $settled_cm
 let out_cm_ac_v   = (v(outp) + v(outn))/2
 let cm_op_diff_mv = 1e3*(out_cm_ac_v - out_cm_v)
@@ -100,6 +134,14 @@ let vx1 = (v(xinp) - v(xinn))/2
 let iv1 = (i(vinjp) - i(vinjn))/2
 let aol = (v(outp) - v(outn))/(v(xinp) - v(xinn))
 set injv = $curplot
+let k = 1
+foreach probe $probes
+  let dev = abs($probe$pvgs - $settled_levels[$&k])
+  if dev > $opdev
+    set opdev = "$&dev"
+  end
+  let k = k + 1
+end
 
 * ---- current injection ----
 alter vinjp acmag = 0
@@ -109,6 +151,14 @@ alter iinjn acmag = 1
 ac dec 40 1e3 10e9
 let vx2 = (v(xinp) - v(xinn))/2
 let iv2 = (i(vinjp) - i(vinjn))/2
+let k = 1
+foreach probe $probes
+  let dev = abs($probe$pvgs - $settled_levels[$&k])
+  if dev > $opdev
+    set opdev = "$&dev"
+  end
+  let k = k + 1
+end
 
 * ---- loop gain ----
 * Combination of the two runs after Tian and others, "Striving for small-signal
@@ -130,16 +180,22 @@ meas ac beta_fb find beta_f at=10e6
 set bfv = "$&beta_fb"
 
 * A negative loop has a positive real loop gain at 1 kHz.
-if t_lf_re > 0
-  let pm_deg = 180 + ph_ugf
-  print pm_deg
-  let gmargin = -tdb
-  meas ac f180_hz when tph=-180
-  meas ac gain_margin_db find gmargin when tph=-180
-  let f180_over_ugf = f180_hz/ugf_loop_hz
-  print f180_over_ugf
+let op_dev_mv = 1e3*$opdev
+print op_dev_mv
+if $opdev > opbound
+  echo "hold_loop: an analysis left the settled operating point by $&op_dev_mv mV"
 else
-  echo "loop gain sign is wrong: positive feedback at 1 kHz, no phase margin printed"
+  if t_lf_re > 0
+    let pm_deg = 180 + ph_ugf
+    print pm_deg
+    let gmargin = -tdb
+    meas ac f180_hz when tph=-180
+    meas ac gain_margin_db find gmargin when tph=-180
+    let f180_over_ugf = f180_hz/ugf_loop_hz
+    print f180_over_ugf
+  else
+    echo "loop gain sign is wrong: positive feedback at 1 kHz, no phase margin printed"
+  end
 end
 
 * ---- output noise in hold ----
@@ -149,6 +205,14 @@ alter iinjp acmag = 0
 alter iinjn acmag = 0
 noise v(outp,outn) vinjp dec 20 1e3 10e9
 let noise_hold_uv = 1e6*onoise_total
+let k = 1
+foreach probe $probes
+  let dev = abs($probe$pvgs - $settled_levels[$&k])
+  if dev > $opdev
+    set opdev = "$&dev"
+  end
+  let k = k + 1
+end
 
 * The spectrum is the plot that the noise analysis made just before the
 * integrated one.
@@ -171,12 +235,26 @@ set nhv = "$&noise_hold_uv"
 * has them.
 noise v(outp,outn) vinjp dec 20 1e6 10e9
 let noise_band_v = onoise_total
+let k = 1
+foreach probe $probes
+  let dev = abs($probe$pvgs - $settled_levels[$&k])
+  if dev > $opdev
+    set opdev = "$&dev"
+  end
+  let k = k + 1
+end
 let noise_below_1mhz_uv = 1e6*sqrt(abs(($nhv)^2*1e-12 - noise_band_v^2))
 print noise_below_1mhz_uv
 let ktc_v = sqrt(2*1.380649e-23*$tkv/($bfv*$csv))
 let ktc_uv = 1e6*ktc_v
 print ktc_uv
 let noise_estimate_uv = 1e6*sqrt(noise_band_v^2 + ktc_v^2)
-print noise_estimate_uv
+let op_dev_mv = 1e3*$opdev
+print op_dev_mv
+if $opdev > opbound
+  echo "hold_loop: an analysis left the settled operating point by $&op_dev_mv mV"
+else
+  print noise_estimate_uv
+end
 .endc
 .end

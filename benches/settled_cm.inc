@@ -6,7 +6,9 @@
 * CMFB has settled, and hands the settled output CM and CMC to the bench as
 * the variables settled_cm and settled_cmc, with settled_ok 1 when the
 * last two holds agree. The whole circuit has its own
-* supply and nets (prefix tr), so it leaves the bench's circuit alone.
+* supply and nets (prefix tr), so it leaves the bench's circuit alone. The
+* list settled_levels holds its outputs, first-stage outputs, CMC and tail
+* at the end of the last hold.
 
 * ============================================================================
 * Timing
@@ -60,7 +62,7 @@ xtrln   troutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * afterwards, so the bench's own analyses keep every vector.
 .control
 set num_threads=1
-save v(troutp) v(troutn) v(xtr.cmc)
+save v(troutp) v(troutn) v(xtr.cmc) v(xtr.xota.xp) v(xtr.xota.xn) v(xtr.xota.xcore_tail)
 tran 0.5n $&trstop 0 2n uic
 delete all
 
@@ -89,6 +91,19 @@ let settled_cm_v  = cmhold[last]
 let settled_cmc_v = cmchold[last]
 set settled_cm  = "$&settled_cm_v"
 set settled_cmc = "$&settled_cmc_v"
+
+* ---- nodes of the last hold, for the bench's operating point ----
+* Outputs, first-stage outputs, CMC and the tail, in that order.
+let tread   = 25n + last*trperiod + 24n
+let settled = vector(6)
+let k = 0
+foreach node v(troutp) v(troutn) v(xtr.xota.xp) v(xtr.xota.xn) v(xtr.cmc) v(xtr.xota.xcore_tail)
+  let level = 1e3
+  meas tran level find $node at=$&tread
+  let settled[k] = level
+  let k = k + 1
+end
+set settled_levels = ( $&settled )
 set settled_ok  = 1
 if drift > settlebound
   set settled_ok = 0

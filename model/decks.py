@@ -138,11 +138,28 @@ lcmc     cmcdc  cmc   1G
 
 btk      tk     0     v = temper + 273.15
 
+* ---- operating-point probes: outputs, first-stage outputs, CMC, tail ----
+xprobe1  0 outp            0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe2  0 outn            0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe3  0 xota.xp         0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe4  0 xota.xn         0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe5  0 cmc             0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprobe6  0 xota.xcore_tail 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set pvgs = "[vgs]"
+set probes = ( @m.xprobe1.msky130_fd_pr__nfet_01v8 @m.xprobe2.msky130_fd_pr__nfet_01v8
++ @m.xprobe3.msky130_fd_pr__nfet_01v8 @m.xprobe4.msky130_fd_pr__nfet_01v8
++ @m.xprobe5.msky130_fd_pr__nfet_01v8 @m.xprobe6.msky130_fd_pr__nfet_01v8 )
 op
+set oplevels = ( )
+foreach probe $probes
+  let level = $probe$pvgs
+  set oplevels = ( $oplevels $&level )
+end
 let out_cm = (v(outp) + v(outn))/2
 echo "hold_out_cm_v = $&out_cm"
 let temp_k = v(tk)
@@ -185,6 +202,16 @@ alter iinjn acmag = 0
 noise v(outp,outn) vinjp dec 20 1e6 10e9
 let noise_band_uv = 1e6*onoise_total
 echo "noise_band_uv = $&noise_band_uv"
+
+* ---- operating point of the noise run against the op above ----
+let noise_op_dev = 0
+let k = 1
+foreach probe $probes
+  let noise_op_dev = max(noise_op_dev, abs($probe$pvgs - $oplevels[$&k]))
+  let k = k + 1
+end
+let noise_op_dev_mv = 1e3*noise_op_dev
+echo "noise_op_dev_mv = $&noise_op_dev_mv"
 .endc
 .end
 """
