@@ -52,13 +52,15 @@ iinjp    0      xinp dc 0 ac 0
 iinjn    0      xinn dc 0 ac 0 180
 
 * ---- DC paths ----
-* The top plates float in hold and take VCM through 1 GH. CMC is a capacitive
-* node of the CMFB, tied through 1 GH to the output CM less the shift that
-* the CMFB holds between them in the settled holds of the whole circuit, so
-* the output CM loop is closed at DC. Both are open at every frequency judged
-* (1 kHz and up).
-ltpp     tpp    vcm   1G
-ltpn     tpn    vcm   1G
+* The top plates float in hold and take, through 1 GH, their level in the
+* settled holds of the whole circuit, which the top-plate switch leaves about
+* 10 mV below VCM. CMC is a capacitive node of the CMFB, tied through 1 GH to
+* the output CM less the shift that the CMFB holds between them in the
+* settled holds, so the output CM loop is closed at DC. All are open at every
+* frequency judged (1 kHz and up).
+vtpdc    tpdc   0     {vcm}
+ltpp     tpp    tpdc  1G
+ltpn     tpn    tpdc  1G
 lop      outp   ocm   1G
 lon      outn   ocm   1G
 vshift   ocm    cmcdc 0.25
@@ -93,6 +95,7 @@ if $settled_ok = 0
 end
 let shift = $settled_cm - $settled_cmc
 alter vshift dc = $&shift
+alter vtpdc dc = $settled_tp
 
 * ---- every analysis against the settled holds ----
 * opdev is the largest distance of a probed node from the settled holds

@@ -8,7 +8,7 @@
 * last two holds agree. The whole circuit has its own
 * supply and nets (prefix tr), so it leaves the bench's circuit alone. The
 * list settled_levels holds its outputs, first-stage outputs, CMC and tail
-* at the end of the last hold.
+* at the end of the last hold, and settled_tp the CM of its top plates.
 
 * ============================================================================
 * Timing
@@ -63,6 +63,7 @@ xtrln   troutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set num_threads=1
 save v(troutp) v(troutn) v(xtr.cmc) v(xtr.xota.xp) v(xtr.xota.xn) v(xtr.xota.xcore_tail)
++ v(xtr.tpp) v(xtr.tpn)
 tran 0.5n $&trstop 0 2n uic
 delete all
 
@@ -104,6 +105,10 @@ foreach node v(troutp) v(troutn) v(xtr.xota.xp) v(xtr.xota.xn) v(xtr.cmc) v(xtr.
   let k = k + 1
 end
 set settled_levels = ( $&settled )
+let trtp = (v(xtr.tpp) + v(xtr.tpn))/2
+let tpk  = 1e3
+meas tran tpk find trtp at=$&tread
+set settled_tp = "$&tpk"
 set settled_ok  = 1
 if drift > settlebound
   set settled_ok = 0
