@@ -18,7 +18,8 @@ class DeckError(Exception):
 
 def step_deck(bench, header, netlist, root):
     """The step bench with the corner's header and netlist in place of its
-    top-level include, and its other includes by absolute path."""
+    top-level include, and its other includes by absolute path, or in line
+    where they name the project's root."""
     bench = Path(bench)
     # signoff puts the project's root for $ROOT in a deck, so the model does too
     lines = bench.read_text().replace("$ROOT", str(Path(root).resolve())).splitlines()
@@ -36,7 +37,11 @@ def step_deck(bench, header, netlist, root):
             target = (bench.parent / match.group(2)).resolve()
             if not target.is_file():
                 raise DeckError(f"{bench}: included file {match.group(2)} not found")
-            out.append(f"{match.group(1)}{target}")
+            text = target.read_text()
+            if "$ROOT" in text:
+                out += text.replace("$ROOT", str(Path(root).resolve())).splitlines()
+            else:
+                out.append(f"{match.group(1)}{target}")
             continue
         out.append(line)
     if not found:

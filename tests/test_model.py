@@ -288,6 +288,12 @@ def test_step_deck_takes_the_corner_netlists(tmp_path):
     assert not any("../netlist" in line for line in lines)
 
 
+def test_step_deck_puts_the_root_in_place(tmp_path):
+    deck = stepbench.step_deck(ROOT / "benches" / "step.sp", tmp_path / "h", tmp_path / "n", ROOT)
+    assert "$ROOT" not in deck
+    assert f"shell python3 {ROOT.resolve()}/benches/stress.py saves run.sp" in deck
+
+
 def test_step_deck_keeps_the_bench_transient_and_tolerance(tmp_path):
     deck = stepbench.step_deck(ROOT / "benches" / "step.sp", tmp_path / "h", tmp_path / "n", ROOT)
     lines = [line.strip().lower() for line in deck.splitlines()]
