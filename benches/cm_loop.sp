@@ -162,5 +162,8 @@ if tout_lf_re > 0
 else
   echo "output CM loop sign is wrong: positive feedback at 1 kHz, no phase margin printed"
 end
+
+* ---- run time ----
+rusage time
 .endc
 .end

@@ -259,5 +259,8 @@ if $opdev > opbound
 else
   print noise_estimate_uv
 end
+
+* ---- run time ----
+rusage time
 .endc
 .end

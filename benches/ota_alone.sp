@@ -63,5 +63,8 @@ let vd   = v(outp) - v(outn)
 let gdb  = db(vd)
 meas ac dc_gain_db find gdb at=100
 meas ac ugf_hz     when gdb=0
+
+* ---- run time ----
+rusage time
 .endc
 .end

@@ -15,5 +15,8 @@ let gph  = 180/pi*cph(vd)
 meas ac dc_gain_db find gdb at=100
 meas ac ph_lf_deg  find gph at=100
 meas ac ugf_hz     when gdb=0
+
+* ---- run time ----
+rusage time
 .endc
 .end

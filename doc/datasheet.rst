@@ -205,7 +205,54 @@ PD falls, and P1, P1E and P2 are shown at clkgen's outputs.
 
 The first hold after RDY starts at the falling CLK edge at 725 ns.
 
-4. Electrical characteristics
+4. Absolute maximum ratings
+---------------------------
+
+The ratings below are those of the 1.8 V devices, which the block uses
+throughout. A device is rated to 1.95 V between any two of its terminals
+and to a body bias from +0.3 V forward to 1.95 V reverse (SkyWater SKY130
+PDK documentation, Device Details, sections 1.8V NMOS FET and 1.8V PMOS FET,
+operating voltages where the SPICE models are valid). The pins take no
+more than the devices behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - VDD to VSS
+     - -0.3 V
+     - 1.95 V
+     - 1.89 V in operation
+   * - INP, INN, VCM, CLK, PD
+     - VSS - 0.3 V
+     - VDD + 0.3 V
+     - and at most 1.95 V above VSS
+   * - Any two terminals of an inner device
+     -
+     - 1.95 V
+     - including boosted nodes, row device_stress
+   * - Forward bias of any junction
+     -
+     - 0.3 V
+     - in operation, row junction_forward
+   * - Temperature in operation
+     - -40 C
+     - 125 C
+     -
+
+The own rows device_stress and junction_forward check the two inner
+ratings on every transistor and well diode of the simulated circuit over
+the step run at every corner, and device_stress_tone repeats the first at
+ff_cold with a 20 mV, 5 MHz tone on VDD. The kit's standard cells of ctrl
+are left out of both rows (Ocosh circuit design, section 11). The input
+pins were driven only within their operating ranges, so the pin ratings
+are those of the devices and were not simulated beyond them.
+
+5. Electrical characteristics
 -----------------------------
 
 The conditions are the five corners of the specification, listed below. The
@@ -277,7 +324,7 @@ and Magic), LVS (netgen) and extraction passed, and its own row ota_dc_gain
 read 75.5 dB at worst (ff_hot, 20 uA testbench bias) against 66 dB. The cell
 is 175 by 203 um with 3,770 fF of wiring capacitance.
 
-5. Output offset over mismatch
+6. Output offset over mismatch
 ------------------------------
 
 The output offset is not trimmed. The step_offset testbench settles two
@@ -316,10 +363,10 @@ row, which runs without mismatch, and the hold error less the offset is the
 own row hold_error_nooffset. The same seeds give nearly the same offsets at
 every corner, because the mismatch sits in the same devices.
 
-6. Power-up and power-down
+7. Power-up and power-down
 --------------------------
 
-6.1 Power-down
+7.1 Power-down
 ~~~~~~~~~~~~~~
 
 While PD is high every register of ctrl is cleared, so EN_BIAS, RUN and RDY
@@ -330,7 +377,7 @@ reset then joins OUTP and OUTN, and the CMFB holds its sense capacitors at
 VCM - VBCM, so the loop starts balanced when the clocks are released. PD acts
 at once, asynchronously, and RDY falls with it.
 
-6.2 Power-up
+7.2 Power-up
 ~~~~~~~~~~~~
 
 After VDD is up, PD is released. Its fall passes a two-stage synchroniser,
@@ -350,7 +397,7 @@ With the clocks parked, the ota's VBCM settles to 0.1 mV of its final level
 within 190 ns at every corner, which sets RUN at 10 cycles (500 ns at
 20 MHz).
 
-6.3 Clock range
+7.3 Clock range
 ~~~~~~~~~~~~~~~
 
 CLK may run from 1 to 20 MHz. The sequence is counted in clock cycles, so
@@ -364,7 +411,7 @@ error. At that clock the startup row's sample, 1.5 us after the supply is
 up, comes before RDY and is not valid (50 % FS in that run). Below about
 10 MHz only the holds after RDY are valid.
 
-6.4 Power-up record
+7.4 Power-up record
 ~~~~~~~~~~~~~~~~~~~
 
 The curve below is the powerup testbench at tt with a 10 ns supply ramp from
@@ -404,10 +451,10 @@ added, which released the clocks together with the bias, it was up to
    with capacitance only, other blocks on the schematic, ctrl in
    transistors from its gate netlist).
 
-7. Typical curves
+8. Typical curves
 -----------------
 
-7.1 Step settling
+8.1 Step settling
 ~~~~~~~~~~~~~~~~~
 
 The curve below shows the held output less the sampled input over the three
@@ -455,7 +502,7 @@ figure of each corner, with ctrl in the circuit.
      - 1.9437
      - 1.9342
 
-7.2 Held-output spectrum
+8.2 Held-output spectrum
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The spectrum below is taken from the 64 held samples of the sfdr testbench
@@ -470,7 +517,7 @@ the largest spur in bin 2, and 7.65 mW of supply power over the record.
    extracted with capacitance only, other blocks on the schematic, ctrl in
    transistors).
 
-7.3 Hold noise density
+8.3 Hold noise density
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The density below is the differential output noise of the hold
@@ -491,7 +538,7 @@ ss_hot (noise_estimate, CI run).
    run, ota extracted with capacitance only, other blocks on the
    schematic).
 
-8. Not simulated
+9. Not simulated
 ----------------
 
 The items below were not simulated, or are not yet judged, for the reasons
@@ -518,5 +565,5 @@ given.
   until the bias settled (Ocosh design review, RV-1). The crossings are
   not part of the sign-off.
 - The clock range is judged at 20 MHz by every row and at 1 MHz by one
-  power-up run (section 6.3). Other clock rates were not simulated.
-- The output offset is not trimmed (section 5).
+  power-up run (section 7.3). Other clock rates were not simulated.
+- The output offset is not trimmed (section 6).

@@ -87,6 +87,7 @@ dc vtarget {start} {stop} {step}
 let vd = v(outp) - v(outn)
 let vin = v(vi)
 wrdata transfer.txt vd vin
+rusage time
 .endc
 .end
 """
@@ -212,6 +213,7 @@ foreach probe $probes
 end
 let noise_op_dev_mv = 1e3*noise_op_dev
 echo "noise_op_dev_mv = $&noise_op_dev_mv"
+rusage time
 .endc
 .end
 """
@@ -286,6 +288,7 @@ echo "p2_delay_s = $&p2_delay"
 * ---- resistance 1 ns before the second falling edge, in track ----
 let tread = t0 - 1n
 {chr(10).join(reads)}
+rusage time
 .endc
 .end
 """

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# cputime.py  CPU seconds per simulated microsecond of each run
+# cputime.py  CPU seconds of each run and bench
 # ============================================================================
 import argparse
 import re
@@ -27,14 +27,14 @@ def read_log(path):
     simulated = SIMULATED.findall(text)
     if not cpu and not simulated:
         return None
-    if len(simulated) != 1 or not cpu:
-        raise LogError(f"{path}: needs one sim_us and a total analysis time")
+    if len(simulated) > 1 or not cpu:
+        raise LogError(f"{path}: needs a total analysis time and at most one sim_us")
     try:
         seconds = sum(float(value) for value in cpu)
-        microseconds = float(simulated[0])
+        microseconds = float(simulated[0]) if simulated else None
     except ValueError:
         raise LogError(f"{path}: timing is not a number")
-    if microseconds <= 0 or seconds < 0:
+    if seconds < 0 or (microseconds is not None and microseconds <= 0):
         raise LogError(f"{path}: simulated {microseconds} us in {seconds} s")
     return seconds, microseconds
 
@@ -54,11 +54,31 @@ def collect(top):
     logs = sorted(top.rglob("run.log"))
     if not logs:
         raise LogError(f"{top}: no run.log below")
+    # a command bench such as the model runs ngspice on decks of its own
+    logs += sorted(path for path in top.rglob("*.log")
+                   if path.name not in ("run.log", "post.log", "command.log")
+                   and CPU.search(path.read_text(errors="replace")))
     rows = []
     for path in logs:
         timing = read_log(path)
-        rows.append((run_name(path, top), timing))
+        name = run_name(path, top)
+        if path.name != "run.log":
+            name = f"{name}/{path.stem}"
+        rows.append((name, timing))
     return rows
+
+
+def bench_totals(rows):
+    """CPU seconds and timed runs of each bench, the first part of a run's
+    name, in the order met."""
+    totals = {}
+    for name, timing in rows:
+        bench = name.split("/")[0]
+        seconds, runs = totals.get(bench, (0.0, 0))
+        if timing is not None:
+            seconds, runs = seconds + timing[0], runs + 1
+        totals[bench] = (seconds, runs)
+    return totals
 
 
 def main(argv=None):
@@ -78,7 +98,16 @@ def main(argv=None):
             print(f"{name:<40} {'untimed':>9}")
             continue
         seconds, microseconds = timing
+        if microseconds is None:
+            print(f"{name:<40} {seconds:9.1f}")
+            continue
         print(f"{name:<40} {seconds:9.1f} {microseconds:8.3f} {seconds / microseconds:13.1f}")
+
+    print(f"{'bench':<40} {'cpu_s':>9} {'runs':>8}")
+    totals = bench_totals(rows)
+    for bench, (seconds, runs) in totals.items():
+        print(f"{bench:<40} {seconds:9.1f} {runs:8d}")
+    print(f"{'all benches':<40} {sum(seconds for seconds, _ in totals.values()):9.1f}")
     return 0
 
 
