@@ -26,11 +26,12 @@
 
 * ---- judged level ----
 * The held output must sit within the hold-error limit of the sampled level
-* plus the record's mean offset. That offset is bounded by a fixed 5 mV,
-* above the output offsets of the step_offset mismatch runs (-4.2 to +2.6 mV
-* over eight samples at tt, -4.3 to +2.6 mV at ss_cold, CI run), so that a
-* circuit which never holds cannot pass on its own level.
-.param holdlimit = 1.2m  offsetbound = 5m
+* plus the record's mean offset. That offset is bounded by 10 mV, the mean
+* plus four sigma of the output offset over 32 mismatch seeds at tt (mean
+* -0.45 mV, sigma 2.24 mV, step_offset, signoff sim), rounded up, so that a
+* circuit which never holds cannot pass on its own level. The row
+* offset_3sigma keeps the offset's three sigma inside the same bound.
+.param holdlimit = 1.2m  offsetbound = 10m
 .csparam holdlimit   = {holdlimit}
 .csparam offsetbound = {offsetbound}
 
