@@ -37,9 +37,9 @@ xreset   vdd 0 vcmr vcmr vcmr off on level outr rdyr ocosh
 ireset   0      outr  {itest}
 
 * ---- CMFB transmission gates, both sizes ----
-xtgs     level  tgs   on  off cmfb_tg
+xtgs     level  tgs   on  off vdd 0 cmfb_tg
 itgs     0      tgs   {itest}
-xtgl     level  tgl   on  off cmfb_tg wn=4 wp=8
+xtgl     level  tgl   on  off vdd 0 cmfb_tg wn=4 wp=8
 itgl     0      tgl   {itest}
 
 * ============================================================================
