@@ -103,8 +103,15 @@ second-stage tail and load.
 The CMFB senses OUTP and OUTN on 0.3 pF capacitors to CMC. Two 0.45 pF
 refresh capacitors are charged to VCM - VBCM in P1 and placed across the sense
 capacitors in P2, which leaves 40 % of a CM error after each cycle. While PARK
-is high the sense capacitors are held at VCM - VBCM and CMC at VBCM. Its
-switches are lvt transmission gates with their bodies on the driven side.
+is high the sense capacitors are held at VCM - VBCM, CMC at VBCM and both
+outputs at VCM. Its switches are lvt transmission gates with their bodies
+on the rails, so no junction is forward biased in any state. The sense
+gates are 8 and 16 um and the refresh gates 2 and 4 um wide, twice the
+widths that bodies on the driven terminal needed, because rail bodies
+doubled the mid-rail resistance at ss, -40 C, 1.71 V (a 1 and 2 um gate
+reads 10.5 against 5.4 kohm at 0.9 V). With bodies on the driven terminal,
+the PMOS p+ on the sense plates was up to 0.88 V forward over an n-well on
+an output while parked (Ocosh design failures, section 36).
 
 The ota takes 4.1 mA at tt. Its bias branches run at 34 uA each, because at
 20 uA the internal levels took about 250 ns to settle after PD fell.
@@ -236,19 +243,31 @@ ss_cold, ss_hot, ff_cold and ff_hot (schematic operating points), inside the
 20 uA +-30 % target. With low passives at ss it reaches 26 uA, and with
 high passives at ff it falls to 15.7 uA.
 
-Each reference has its own start-up. The constant-gm core is kicked by a
-weak PMOS that pulls the mirror gate down until the NMOS diode conducts. The
-threshold reference is lifted out of its zero state by a kicker on its
-Vgs node, which a weak detector clears once that node is up. Both start
-within about 40 ns of PD falling at every corner, with VDD ramps from 10 ns to
-1 ms, and no second stable state was found. PD high turns every branch off.
+Each reference has its own start-up. In the constant-gm core a follower
+from VDD lifts the NMOS diode's gate N1 while the start-up node ST is high,
+so the mirror turns on from the diode side, and ST is cleared once N1 is up.
+The threshold reference is lifted out of its zero state by a kicker on its
+Vgs node, which a weak detector clears once that node is up. PD high turns
+every branch off. The start-up nodes ST and SQ are pulled up by 4 uA PMOS
+devices (L = 2 um) that are switched on PD at their supply end, so that
+their channel charge is drawn while the PD pull-downs still hold ST and SQ.
+The bias is released over about 30 ns by a weak pull-down on BIASPD in the
+top level. Power-down is applied at once. With the first start-up, whose
+L = 8 um pull-ups were gated on PD itself and whose kicker pulled the mirror
+gate down, ST and SQ fell 0.47 V and N1 0.3 V below VSS at the release, and
+a device across them saw VDD plus that dip (Ocosh design failures,
+section 32).
 
 The power-up sequencer ctrl turns the bias on with EN_BIAS two CLK edges after
 PD falls and keeps clkgen and the CMFB parked until RUN, ten cycles later.
-While parked, the outputs are joined and the top plates sit on VCM, but the
-output CM has no loop and sits at 0.19 to 0.38 V (tt, ss_cold, ss_hot). When
-PARK falls, the sense capacitors still hold the balanced charge, so the CMFB
-pulls the output CM back within the first track phase. RDY rises two cycles
+While parked, the outputs are joined, the top plates sit on VCM and the
+CMFB holds both outputs on VCM through its park gates. The second stage is
+not balanced while CMC sits on VBCM, so VCM then supplies about 80 uA at
+ss_cold and 30 uA at ff_hot once the bias has settled, and up to 1 mA for
+about 50 ns while the bias starts (powerup at ss_cold and ff_hot, signoff
+sim). The parked outputs settle 6 to 80 mV below VCM. When PARK falls, the
+sense capacitors still hold the balanced charge, so the CMFB pulls the
+output CM back within the first track phase. RDY rises two cycles
 after RUN, 14 rising CLK edges after PD falls, and every hold that begins
 after it is valid. Before the sequencer, PARK fell with PD while the bias was
 still settling, and the output CM ran down to VSS and took about 300 ns to
@@ -317,6 +336,26 @@ schematic (before at 1.71 V from 1 kHz, after at 1.89 V from 1 MHz).
 The NMOS cascodes now dominate. Their share grows with Cc2 over the load,
 because the Cc2 path injects their noise at the output, so a larger Cc2
 gains little more.
+
+Each analysis of hold_loop finds its own operating point. Small NMOS probes
+on the outputs, the first-stage outputs, CMC and the tail keep each node's
+voltage as their vgs, which the device reports for the operating point of the
+last analysis. After the op and after each .ac and .noise run the bench
+compares them with the same nodes at the end of the last settled hold of the
+whole circuit, and prints no phase margin or noise if any differs by more
+than 3 mV. The top plates take their settled level through 1 GH, about
+10 mV below VCM, which the charge of the top-plate switch leaves in every
+hold. With them on VCM the tail sat 10.3 mV above its settled level. At tt
+the largest difference is 0.04 mV at 27 C and 0.29 and 0.39 mV at 125 C
+(signoff sim). A run whose .noise analyses were forced to ngspice's
+transient operating point (a copy of the deck with ``optran 0 0 0 100n 10u
+0`` ahead of them) read the probed nodes 609 to 721 mV away, the plain noise
+integral at 47 to 64 uV against 145 to 177 uV, and printed no noise
+estimate. That is the mechanism of the low readings of Ocosh design
+failures, section 29. The transient operating point starts from zero and
+runs a fixed time, in which the 1 GH DC paths never settle. The model's
+noise run makes the same comparison with its own op, and its probed nodes
+agree within 0.0005 mV at tt, 27 and 125 C (signoff sim).
 
 The noise_estimate row holds the estimate at 125 C and at both supply ends
 at every corner. With the extracted ota it is 201.3 to 219.1 uV over every
@@ -429,11 +468,27 @@ below.
    * - ota_dc_gain, five corners
      - 75.5 (ff_hot) to 83.3 dB (ss_cold), 20 uA bench bias, CI run
 
-Magic's extraction gives one transistor per drawn finger, so the extracted
-ota has 963 transistors against the schematic's 51, and each
-whole-circuit transient takes about 11 times the CPU time of the schematic
-(step at tt before ctrl went in, 400 CPU seconds with the ota extracted
-against 37 on the schematic).
+Magic's extraction gives one transistor per drawn finger, 963 in the ota
+against the schematic's 47, and each whole-circuit transient took four to five
+times the CPU time that it takes now. ``make layout`` therefore extracts
+the ota with ``signoff extract`` and merges each set of parallel fingers
+(same model, L, gate, body and pair of drain and source nets) into one
+device with W and the drain and source areas and perimeters summed per side
+and nf the finger count (``tools/merge_fingers.py``). A finger drawn the
+other way round adds its source area to the device's drain. Every extracted
+capacitor is kept, and shorted dummies are merged only among themselves.
+The merged netlist holds 47 transistors and is given to both configurations
+as the ota's extracted netlist, which the sign-off matches against the
+schematic. On the same machine the step bench at tt took 46 CPU seconds
+with it against 216 with Magic's netlist, and read hold_error 0.0075122
+against 0.0075198 % FS.
+
+The kit draws the mismatch of each MOS instance once, with a spread that
+scales as 1/sqrt(L W mult) of the instance. In Magic's netlist each finger
+drew its own value and the fingers of a device averaged them. The merged
+device draws once at its total width, as the schematic does, so the spread
+of each device is unchanged to first order, but every fixed seed draws
+other values. Neither netlist models a gradient across the fingers.
 
 8. Performance
 --------------
@@ -586,9 +641,10 @@ path closed a third, positive CM loop that latched the holds.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The input switches are bootstrapped in switched isolated p-wells so that no
-terminal pair exceeds 1.95 V, and the mid-rail switches are lvt devices with
-their bodies on a terminal, because SKY130's thresholds at ss and -40 C leave
-ordinary devices off at 0.9 V. The first-stage reset inside the ota (new port
+terminal pair exceeds 1.95 V, and the mid-rail switches are lvt devices,
+because SKY130's thresholds at ss and -40 C leave ordinary devices off at
+0.9 V. The flip gates and resets take switched well ties, and the CMFB gates
+take rail bodies. The first-stage reset inside the ota (new port
 P1E) is new, for the reason given in section 2.4.
 
 10. Model

@@ -394,3 +394,81 @@ compatibility mode among them). Runs of the same decks without those
 settings drew other mismatch samples and are not cited. With one job a
 core the CI job took 54 minutes (3245 s), still over the 30-minute aim
 (pending entry ci-time).
+
+32. Bias start-up nodes pulled below VSS at the release
+--------------------------------------------------------
+
+The device_stress row, which reads every device of the whole circuit, found
+the bias start-up nodes ST and SQ 0.47 V below VSS and the mirror's diode
+node N1 0.29 V below it shortly after PD fell (step at tt, ota extracted),
+so a device across them saw VDD plus the dip, 2.29 V at tt and 2.21 V at
+ff_cold, and drain junctions on those nodes were forward biased. The weak
+pull-ups of ST and SQ were L = 8 um PMOS gated on PD. When PD fell in
+0.7 ns their channels formed and drew their charge out of ST and SQ while
+the PD pull-downs let go. The kicker then pulled the mirror gate down fast,
+and the channel of the large mirror PMOS formed with 40 % of its charge
+taken from N1, which only the NMOS diode holds and which can only sink.
+Three changes were tried in turn, each with step at ff_cold and powerup at
+one corner (signoff sim). A slow release of PD alone (a weak pull-down on
+BIASPD) and a follower from VDD that lifts N1 in place of the kicker cured
+N1 (-4 mV) but left ST and SQ at -0.25 V. Pull-ups split into a minimum
+switch and an always-on long device, with small MOS loads on ST and SQ,
+left -0.11 to -0.32 V, and a long pull-down device on BIASPD kicked BIASPD
+itself 0.26 V above VDD when EN_BIAS rose. The fix that holds has the
+pull-ups switched at their supply end with L = 2 um, so their channel forms
+while the pull-downs still hold ST and SQ, 18 fF MOS loads on ST and SQ, the
+follower on N1, and the slow release made by a minimum switch above an
+always-on long device. device_stress at ff_cold then names the input
+switch's known 1.944 V and no bias device (step, signoff sim).
+
+33. Phase power-down line kicked below VSS
+-------------------------------------------
+
+CLKPD, the inverse of RUN that powers clkgen down, fell 0.2 V below VSS at
+the clock edges (step at tt), because the channel of clkgen's 12 um PMOS on
+that line couples the swing of its source and drain, and a minimum inverter
+held it. The inverter is now 4 um and 8 um wide, and CLKPD stays within
+21 mV of VSS at ff_cold.
+
+34. hold_loop judged about another input common mode
+-----------------------------------------------------
+
+The operating-point check of hold_loop first read the tail 10.3 mV above its
+level in the settled holds of the whole circuit (tt), with the outputs,
+first-stage outputs and CMC within 0.1 mV. The bench held the top plates on
+VCM through 1 GH, while in every real hold the charge of the top-plate
+switch leaves them about 10 mV lower. They now take their settled level, and
+every analysis agrees with the settled holds within 0.4 mV (hold_loop at tt,
+27 and 125 C). Phase margin and noise estimate moved by less than 0.02 deg
+and 0.1 uV.
+
+35. Layout fault stopped at its build
+-------------------------------------
+
+Once ``make layout`` extracted and merged the ota, the planted layout fault
+made ``signoff extract`` refuse the patched layout, make stopped, and the
+sign-off counted the failed build as no catch. The extraction line now lets
+make go on, and the merge runs only when Magic's netlist exists, so the GDS
+is still built for lvs to judge and no merged netlist is left for the
+benches.
+
+36. CMFB gates forward biased while parked and at the hold edges
+-----------------------------------------------------------------
+
+The CMFB transmission gates had both bodies on their driven terminal. With
+the bias up and the circuit parked, the outputs had no common-mode loop and
+wandered between 0 and 1.5 V while the sense and refresh plates sat at VCM,
+so the PMOS p+ on those plates was up to 0.88 V forward over an n-well on an
+output (powerup at ss_cold). In operation the gates bodied on VCM were
+0.3 V forward in full-scale holds and 0.52 to 0.74 V forward at the phase
+edges and at the release from park, and at ff_hot up to 0.19 mA was drawn
+from VCM through these junctions while parked. The models hold no parasitic
+bipolars, so that injection into the substrate was never simulated. The
+bodies now sit on the rails, the sense and refresh gates are twice as wide
+for the resistance that this costs, and the outputs are held on VCM through
+their own gates while parked. The largest forward bias of a CMFB device is
+then 7 mV in the step and power-up runs at ss_cold and ff_hot (signoff sim,
+with the devices' operating vectors). The planted fault
+cmfb_body_on_terminal puts the bodies back on their terminal, and the step
+run at ff_hot then reads 0.57 V. The cost is the current that VCM supplies
+while parked (Ocosh circuit design, section 4).

@@ -135,7 +135,7 @@ The project needs the tools below.
 | ngspice (45 here) | every simulation |
 | SKY130 PDK under `$PDK_ROOT` | device models, DRC decks and Magic's technology |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the ota, run by `signoff` |
-| Python 3 with numpy, gdstk, matplotlib and pytest (`requirements.txt`) | `layout/ota.py`, `benches/spectrum.py`, `model/`, `tools/`, `char/run.py` and the tests |
+| Python 3 with numpy, gdstk, matplotlib and pytest (`requirements.txt`) | `layout/ota.py`, `benches/spectrum.py`, `benches/stress.py`, `model/`, `tools/`, `char/run.py` and the tests |
 | Icarus Verilog (`iverilog`, `vvp`) | ctrl's logic testbenches |
 | Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd) | ctrl's synthesis, placement, routing and timing (`flow/run.sh`) |
 | GNU make and patch | the targets above; `signoff` plants the faults with patch |
@@ -154,12 +154,12 @@ The project is laid out as below.
 | `rtl/` | `ctrl.sv`, the power-up sequencer |
 | `flow/` | the OpenROAD flow script, configuration, constraints and timing script of ctrl |
 | `layout/` | `ota.py`, the gdstk script that draws the ota, and `snapshot.py`, which renders `doc/ota_layout.png` |
-| `benches/` | ngspice testbenches, their shared include files, and `spectrum.py`, the SFDR measurement |
+| `benches/` | ngspice testbenches, their shared include files, `spectrum.py`, the SFDR measurement, and `stress.py`, the terminal stress and junction bias of every device |
 | `signoff/` | `ocosh.toml` (benches, the project's own rows and the planted circuit fault), `ota.toml` (the drawn ota, its bench and the planted layout fault), the locked `ocosh.limits.toml` and `ota.limits.toml`, and `pending` |
 | `crossings/` | the crossing corners and benches that `make crossings` runs |
 | `char/` | decks and script that make the gm/ID, inverter and switch tables, and the tables |
 | `model/` | the model of hold error, settling, noise and SFDR, and `run.py`, its bench at each corner |
 | `tests/` | tests of the project's own measurements and tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `tools/` | `cputime.py` (CPU seconds per simulated microsecond of each sign-off run), `crossings.py` (the crossing runs and their tables), `ctrl_spice.py` (ctrl's gate netlist as SPICE), `characteristics.py` and `plots.py` (the datasheet's table and curves) |
+| `tools/` | `merge_fingers.py` (the ota's extraction with its parallel fingers merged, run by `make layout`), `cputime.py` (CPU seconds of each sign-off run and bench), `crossings.py` (the crossing runs and their tables), `ctrl_spice.py` (ctrl's gate netlist as SPICE), `characteristics.py` and `plots.py` (the datasheet's table and curves) |
 | `doc/` | datasheet, circuit design, power-up sequencer, design review, design failures, crossings, and the PNG curves and layout picture |
 | `.ci/run` | the CI job |
