@@ -179,7 +179,8 @@ def circuit(deck):
 
 
 def current_vector(device, which):
-    """ngspice name of a junction current of a kit device."""
+    """ngspice name of a junction current of a kit MOS device (ibs, ibd)
+    or well diode (id)."""
     path, _, instance = device["name"].rpartition(".")
     prefix = f"{path}." if path else ""
     if device["kind"] == "diode":
@@ -201,9 +202,7 @@ def saves_script(deck, currents):
     vectors = [f"v({name})" for name in sorted(names)]
     if currents:
         for device in devices:
-            if device["kind"] == "diode":
-                vectors.append(current_vector(device, "id"))
-            else:
+            if device["kind"] != "diode":
                 vectors += [current_vector(device, "ibs"), current_vector(device, "ibd")]
     chunks = [[]]
     for vector in vectors:
@@ -321,13 +320,17 @@ def figures(devices, substrate, deep, vectors, from_vdd=None, ramp_current=False
             if value > result["forward"][0]:
                 result["forward"] = (value, f"{device['name']} {label}")
 
+    # The well diodes are left out of the current, because in a transient
+    # ngspice's diode current carries the junction's charging current too.
+    # The MOS junction currents ibs and ibd are the DC currents alone.
     if ramp_current:
         if start == 0:
             raise StressError("no ramp before VDD reaches its level")
         result["current"] = (-np.inf, "")
         for device in devices:
-            names = ["id"] if device["kind"] == "diode" else ["ibs", "ibd"]
-            for which in names:
+            if device["kind"] == "diode":
+                continue
+            for which in ("ibs", "ibd"):
                 vector = current_vector(device, which)
                 if vector not in vectors:
                     raise StressError(f"junction current {vector} was not saved")

@@ -833,7 +833,63 @@ the model reads 0.0014 to 0.0064 % FS below the step bench. Its slewing is
 faster than the transistors', so the errors at 10 and 14 ns are about half
 of the step bench's where slewing lasts longest (ss, 125 C).
 
-11. Known limitations
+11. Device ratings and junctions
+--------------------------------
+
+The 1.8 V devices are rated to 1.95 V between any two terminals and to a
+forward body bias of 0.3 V (Ocosh datasheet, section 4). Three own rows
+hold every transistor of the whole circuit to those ratings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Row
+     - Limit
+     - What it reads
+   * - device_stress
+     - 1.95 V
+     - Largest voltage between any two of the four terminals of any MOS
+       device over the step run, at every corner
+   * - device_stress_tone
+     - 1.95 V
+     - The same at ff_cold with a 20 mV, 5 MHz tone on VDD, whose crests
+       fall on the P1 edges at 50 ns + k * 200 ns
+   * - junction_forward
+     - 0.3 V
+     - Largest forward bias of any junction over the step run, at every
+       corner
+   * - junction_forward_powerup
+     - 0.3 V
+     - The same over the power-up run from the time VDD reaches 1.71 V, at
+       every corner and both ramp times
+
+The junctions are body to source and body to drain of every MOS, the n-well
+of every PMOS to the substrate, the isolated p-well of every NMOS whose body
+is not the substrate to its deep n-well, and every well diode of the
+netlist. Every deep n-well of the IP is on VDD. The limit is the rated
+forward body bias. Beyond it the parasitic bipolars of the wells, which the
+models do not hold, inject into the substrate beside the amplifier.
+
+``benches/stress.py`` reads the deck as the sign-off runs it (``run.sp``
+and the cells it includes, the merged extraction of the ota among them),
+expands every subcircuit and lists each MOS device and well diode with its
+nets as ngspice names them. The step and powerup decks source that list
+through ``benches/stress.inc`` before their transient, save those nets and
+write them to ``stress.raw``, which the same script reads back as the
+bench's post script. A block that is drawn later is read from its own
+extraction with no list to edit. The kit's standard cells of ctrl are left
+out. Their netlists carry no junction areas and no wiring, so the inner
+nodes of their series stacks hold only overlap capacitance and were kicked
+up to 0.4 V past the rails in simulation, which says nothing of the
+silicon. Their ports are read wherever a device of the IP touches them.
+
+The powerup run also prints ramp_junction_ua, the largest forward junction
+current of any device while VDD ramps up to 1.71 V. Some junctions must
+conduct then, because a well or plate that trails VDD is charged through
+them.
+
+12. Known limitations
 ---------------------
 
 The step bench's judged holds and every other whole-circuit record begin

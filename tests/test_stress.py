@@ -97,7 +97,7 @@ def test_saves_with_currents_name_the_kit_devices():
     text = stress.saves_script(CASES / "deck.sp", currents=True)
     assert "@m.xdut.xmi.msky130_fd_pr__nfet_01v8_lvt[ibs]" in text
     assert "@m.xdut.xmp.msky130_fd_pr__pfet_01v8[ibd]" in text
-    assert "@d.xdut.xd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]" in text
+    assert "[id]" not in text
 
 
 def test_saves_split_long_lists_and_refuse_too_many(monkeypatch):
@@ -177,8 +177,9 @@ def test_ramp_current_is_the_largest_forward_current_before_vdd_is_up():
     vectors = levels(vdd=[(0, 0.0), (1, 0.9)])
     devices, _, _ = stress.circuit(CASES / "deck.sp")
     for device in devices:
-        for which in (["id"] if device["kind"] == "diode" else ["ibs", "ibd"]):
-            vectors[stress.current_vector(device, which)] = np.zeros(POINTS)
+        if device["kind"] != "diode":
+            for which in ("ibs", "ibd"):
+                vectors[stress.current_vector(device, which)] = np.zeros(POINTS)
     vectors["@m.xdut.xmi.msky130_fd_pr__nfet_01v8_lvt[ibs]"][:] = [0, 5e-5, 0, 9e-4, 0]
     vectors["@m.xdut.xmp.msky130_fd_pr__pfet_01v8[ibd]"][:] = [3e-5, -2e-4, 0, 0, 0]
     result = deck_figures(vectors, from_vdd=1.71, ramp_current=True)
