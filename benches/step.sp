@@ -58,7 +58,9 @@ set bootsw = ( xmsw.msky130_fd_pr__nfet_01v8   xmchg.msky130_fd_pr__pfet_01v8
 + xmd1p.msky130_fd_pr__pfet_01v8  xmd1n.msky130_fd_pr__nfet_01v8
 + xmd2p.msky130_fd_pr__pfet_01v8  xmd2n.msky130_fd_pr__nfet_01v8
 + xmclp.msky130_fd_pr__pfet_01v8  xmcli.msky130_fd_pr__nfet_01v8
-+ xmdcn.msky130_fd_pr__nfet_01v8 )
++ xmdcn.msky130_fd_pr__nfet_01v8  xmgxc.msky130_fd_pr__nfet_01v8
++ xmbnc.msky130_fd_pr__nfet_01v8  xmdsc.msky130_fd_pr__nfet_01v8
++ xmwv.msky130_fd_pr__pfet_01v8   xmwt.msky130_fd_pr__pfet_01v8 )
 set pvgs = "[vgs]"
 set pvds = "[vds]"
 set pvbs = "[vbs]"
