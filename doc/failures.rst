@@ -472,3 +472,33 @@ with the devices' operating vectors). The planted fault
 cmfb_body_on_terminal puts the bodies back on their terminal, and the step
 run at ff_hot then reads 0.57 V. The cost is the current that VCM supplies
 while parked (Ocosh circuit design, section 4).
+
+37. Input switch over its rating with the supply tone
+------------------------------------------------------
+
+At ff_cold the worst pair of the input switch was XMGATE's drain to gate,
+1.9437 V, which is VDD plus 54 mV that XMXP's channel charge put on GX when
+P1 rose while the boosted gate was still at VSS. The specification's 20 mV,
+5 MHz tone on VDD took it to 1.9636 V, over the 1.95 V rating, and other
+bootsw nodes went 30 to 40 mV past a rail at the phase edges. A 13 fF MOS
+load from GX to the bottom plate and the gate of the new well switch XMWT
+now hold the GX kick to about 20 mV. The discharge device XMDIS is 1 um
+wide with a dummy on P1BN, because its channel charge pulled the floating
+gate below VSS at the start of track, and a MOS load on P1BN removes the
+38 mV kick from P1B's edge. The worst bootsw pair then reads 1.9228 V
+without the tone and 1.9429 V with it (step at ff_cold, signoff sim, the
+tone from a copy of the deck before the tone row existed), shared between
+the gate's 33 mV sag and the 31 mV overshoot of P1B from clkgen. The
+switch's resistance at ss_cold rose from 34.5 to 35.2 ohm.
+
+38. Charge device junction forward biased at power-up
+------------------------------------------------------
+
+While VDD ramped from 0 V with the gate parked at VSS, XMCHG's channel
+stayed off below its threshold, the top plate trailed VDD, and the 0.5 pF
+boost capacitor charged through XMCHG's source junction into its n-well on
+the top plate, 162.5 uA at tt on the 10 ns ramp and 106 nA on the 1 us
+ramp (powerup, signoff sim, the device's junction currents). The n-well is
+now switched, by XMWV to VDD in hold and by XMWT to the top plate in track,
+so only the well itself is charged through the junction, 23.7 nA and
+0.17 nA on the same ramps.
