@@ -168,15 +168,22 @@ The input switch (bootsw) is an ``nfet_01v8`` 20 um wide at L = 0.15 um, about
 the switch gate. The boosted gate reaches VDD plus the input, about 3.1 V at
 ff_cold, so every device with a terminal on the gate or on the boost
 capacitor's top plate sits in a well of its own: the NMOS devices in isolated
-p-wells tied to their sources or to the bottom plate, the PMOS devices with
-their n-wells on the top plate. The gate is discharged through a cascode
-whose gate is at VDD, and a clamp holds the bottom plate at VSS until the gate
-is up. The largest voltage across a bootsw device is XMGATE's drain to gate,
-VDD plus the 51 to 55 mV that P1's rising edge couples onto its gate drive
-while the gate is still at VSS, so it is largest at 1.89 V and -40 C.
+p-wells tied to their sources or to the bottom plate, XMGATE with its n-well
+on the top plate, and the charge device XMCHG with its n-well switched to VDD
+in hold and to the top plate in track. The switched well keeps XMCHG's
+source junction from charging the boost capacitor while VDD ramps up with
+the gate parked at VSS (Ocosh design failures, section 38). The gate is
+discharged through a cascode whose gate is at VDD, and a clamp holds the
+bottom plate at VSS until the gate is up. A 13 fF MOS load holds the kick
+that P1's rising edge puts on the gate drive GX to about 20 mV, and a narrow
+discharge device with a dummy limits the gate's sag below VSS at the start
+of track to about 33 mV. The largest voltage across a bootsw device is then
+1.923 V at 1.89 V and -40 C, and 1.943 V with the 20 mV supply tone (step,
+signoff sim), shared by that sag and the overshoot of P1B from clkgen.
 
-The other switches pass mid-rail levels and are lvt devices with their bodies
-tied to a terminal. Each well's rail-side device runs on a phase that does
+The other switches pass mid-rail levels and are lvt devices. Those of the
+sampling side and the output reset take switched well ties, and the CMFB
+gates take rail bodies (section 2.2). Each well's rail-side device runs on a phase that does
 not overlap the phase of its ties (P2 or P2B where the ties run on P1E or
 P1EB, P1 or P1B where they run on P2 or P2B), so no plate or output is joined
 to a rail at an edge. The top plate's tie to its well in hold, XMWT2, is a
