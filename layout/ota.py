@@ -56,7 +56,10 @@ MOS = {
     "XM13":    ("n",      50,     2,   5, "SN",    "VBN2",  "VSS",   "VSS"),
     "XM22":    ("n",      48,     1,   6, "SP",    "CMFS",  "VSS",   "VSS"),
     "XM23":    ("n",      48,     1,   6, "SN",    "CMFS",  "VSS",   "VSS"),
-    "XM14":    ("nl",     96,  0.15,  12, "XP",    "P1E",   "XN",    "XN"),
+    "XM14":    ("nl",     96,  0.15,  12, "XP",    "P1E",   "XN",    "WR1"),
+    "XMW1":    ("nl",      1,  0.15,   1, "WR1",   "P1E",   "XP",    "WR1"),
+    "XMW2":    ("nl",      1,  0.15,   1, "WR1",   "P1E",   "XN",    "WR1"),
+    "XMW3":    ("p",       1,  0.15,   1, "VSS",   "P1E",   "WR1",   "VDD"),
     "XM15":    ("nl",    150,  0.35,  60, "OUTP",  "XP",    "S2",    "VSS"),
     "XM16":    ("nl",    150,  0.35,  60, "OUTN",  "XN",    "S2",    "VSS"),
     "XM21":    ("n",     420,   0.5,  42, "S2",    "VBT2",  "VSS",   "VSS"),
@@ -108,7 +111,7 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "P1
 # is a device name, a mirrored device, one of several parts of a device
 # (odd parts mirrored), devices interdigitated two fingers a letter on
 # their common source with dummy fingers at both ends, or an isolated p-well
-# around one of these. CTAIL is the tail of ota_cm1.
+# around a list of these. CTAIL is the tail of ota_cm1.
 #   type  ring     entries; pair and quad: names, pattern, dummies a side
 ROWS = [
     ("n",     "VSS",   ["XMB23", "XMB22", "XMB4", "XMB8", "XMB8C", "XMB",
@@ -118,11 +121,14 @@ ROWS = [
     ("n",     "VSS",   [("part", "XM21", 0, 2), "XM3", ("part", "XM21", 1, 2)]),
     ("n",     "VSS",   ["XM22", "XM3C", ("mirror", "XM23")]),
     ("n",     "VSS",   ["XM10", "XM12",
-                        ("iso", "TAIL", ("pair", ["XM1", "XM2"], "ABBA", 2)),
+                        ("iso", "TAIL",
+                         [("pair", ["XM1", "XM2"], "ABBA", 2)]),
                         ("mirror", "XM13"), ("mirror", "XM11")]),
     ("n",     "VSS",   ["XM8", ("mirror", "XM9")]),
-    ("n",     "VSS",   ["XM15", ("iso", "XN", "XM14"), ("mirror", "XM16")]),
-    ("p",     "VDD",   ["XM17", "XM19", ("mirror", "XM20"),
+    ("n",     "VSS",   ["XM15",
+                        ("iso", "WR1", [("mirror", "XMW1"), "XM14", "XMW2"]),
+                        ("mirror", "XM16")]),
+    ("p",     "VDD",   ["XM17", "XM19", "XMW3", ("mirror", "XM20"),
                         ("mirror", "XM18")]),
     ("p",     "VDD",   ["XM6", ("mirror", "XM7")]),
     ("p",     "VDD",   ["XM4", ("mirror", "XM5")]),
@@ -137,7 +143,7 @@ ROWS = [
 CENTRE = ["VSS", "VDD", "CTAIL", "INP", "INN", "TAIL", "S2", "TB", "VBT",
           "VTC", "VBT2", "VBN2", "CMFS", "VBNC", "VBPC", "VBP1", "CMC",
           "P1E", "IBIAS", "VBCM", "VREFX", "DS", "DT", "DT2",
-          "NTC", "NPC", "NNC", "NRX", "DP1", "DCM"]
+          "NTC", "NPC", "NNC", "NRX", "DP1", "DCM", "WR1"]
 SIDE = [("SP", "SN"), ("XP", "XN"), ("FA", "FB")]
 
 # Nets of a pair take mirrored spines and one track level in every zone.
@@ -447,19 +453,31 @@ def row_items(entries):
         if isinstance(entry, str) and entry in RES:
             items.append(("res", entry))
         elif entry[0] == "iso":
-            items.append(("iso", finger_entry(entry[2]), entry[1]))
+            items.append(("iso", [finger_entry(inner) for inner in entry[2]],
+                          entry[1]))
         else:
             items.append(("mos", finger_entry(entry)))
     return items
-
 
 
 def item_width(item):
     if item[0] == "res":
         return RESPITCH
     if item[0] == "iso":
-        return item[1].size + 2 * ISO_MARGIN
+        return (sum(fingers.size for fingers in item[1])
+                + GAP * (len(item[1]) - 1) + 2 * ISO_MARGIN)
     return item[1].size
+
+
+def arrays(item, x):
+    """Finger arrays of a device or an island and their left edges."""
+    if item[0] == "mos":
+        return [(item[1], x)]
+    placed, x0 = [], x + ISO_MARGIN
+    for fingers in item[1]:
+        placed.append((fingers, x0))
+        x0 += fingers.size + GAP
+    return placed
 
 
 def assign_tracks(terminals, spine_x):
@@ -524,11 +542,10 @@ def draw_row(d, kind, ring_net, placed, y, spine_x, connect):
             lower.append((x + RESPITCH / 2, RES[item[1]][2]))
             upper.append((x + RESPITCH / 2, RES[item[1]][1]))
         else:
-            fingers = item[1]
-            x0 = x + (ISO_MARGIN if item[0] == "iso" else 0.0)
-            for index, net in enumerate(fingers.columns):
-                lower.append((fingers.column_x(x0, index), net))
-            upper += fingers.risers(x0)
+            for fingers, x0 in arrays(item, x):
+                for index, net in enumerate(fingers.columns):
+                    lower.append((fingers.column_x(x0, index), net))
+                upper += fingers.risers(x0)
     low_tracks, low_count = assign_tracks(lower, spine_x)
     high_tracks, high_count = assign_tracks(upper, spine_x)
 
@@ -541,7 +558,8 @@ def draw_row(d, kind, ring_net, placed, y, spine_x, connect):
         if item[0] == "res":
             height = max(height, 2 * HEAD + RES[item[1]][0] + 0.6)
         elif item[0] == "iso":
-            height = max(height, item[1].width + 0.9 + 2 * ISO_MARGIN)
+            width = max(fingers.width for fingers in item[1])
+            height = max(height, width + 0.9 + 2 * ISO_MARGIN)
         else:
             height = max(height, iso_lift + item[1].width + 0.9)
     zone_high = body_y0 + height + 0.5
@@ -567,21 +585,24 @@ def draw_row(d, kind, ring_net, placed, y, spine_x, connect):
             d.rect("m1", xc - 0.13, top[0], xc + 0.13, yt + 0.16)
             via12(d, xc, yt)
             continue
-        fingers = item[1]
-        x0 = x + (ISO_MARGIN if item[0] == "iso" else 0.0)
         y0 = body_y0 + iso_lift
-        strips, risers, box = draw_fingers(d, fingers, x0, y0)
-        for xs, net, top in strips:
-            yt = low_y(net)
-            d.rect("m1", xs - 0.13, yt - 0.16, xs + 0.13, top)
-            via12(d, xs, yt)
-        for xr, net, bottom in risers:
-            yt = high_y(net)
-            d.rect("m1", xr - 0.13, bottom, xr + 0.13, yt + 0.16)
-            via12(d, xr, yt)
+        boxes = []
+        for fingers, x0 in arrays(item, x):
+            strips, risers, box = draw_fingers(d, fingers, x0, y0)
+            boxes.append(box)
+            for xs, net, top in strips:
+                yt = low_y(net)
+                d.rect("m1", xs - 0.13, yt - 0.16, xs + 0.13, top)
+                via12(d, xs, yt)
+            for xr, net, bottom in risers:
+                yt = high_y(net)
+                d.rect("m1", xr - 0.13, bottom, xr + 0.13, yt + 0.16)
+                via12(d, xr, yt)
         if item[0] == "iso":
-            draw_island(d, fingers, x0, y0, box, item[2], spine_x["VDD"],
-                        connect)
+            box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                   max(b[2] for b in boxes), max(b[3] for b in boxes))
+            draw_island(d, arrays(item, x), y0, box, item[2],
+                        spine_x["VDD"], connect)
 
     # ---- tracks ----
     for assigned, place in ((low_tracks, low_y), (high_tracks, high_y)):
@@ -685,16 +706,25 @@ def layout():
     return d
 
 
-def draw_island(d, fingers, x0, y0, box, body, vdd_x, connect):
-    """Isolated p-well in a deep n-well, its tap joined to the first column."""
-    if fingers.columns[0] != body:
-        raise ValueError(f"island on {body} needs its first column on it")
+def draw_island(d, placed, y0, box, body, vdd_x, connect):
+    """Isolated p-well in a deep n-well, its tap joined to the outer columns
+    that are on the body net."""
     bx0, by0, bx1, by1 = box
     inner = (bx0 - 0.5, by0 - 0.5, bx1 + 0.5, by1 + 0.5)
     draw_tap_ring(d, inner, "p", metal=False)
-    xs = fingers.column_x(x0, 0)
-    ym = y0 + fingers.width / 2
-    d.rect("li", inner[0] - 0.1, ym - 0.085, xs, ym + 0.085)
+    first, x_first = placed[0]
+    last, x_last = placed[-1]
+    links = []
+    if first.columns[0] == body:
+        links.append((first, inner[0] - 0.1, first.column_x(x_first, 0)))
+    if last.columns[-1] == body:
+        end = len(last.columns) - 1
+        links.append((last, last.column_x(x_last, end), inner[2] + 0.1))
+    if not links:
+        raise ValueError(f"island on {body} needs an outer column on it")
+    for fingers, left, right in links:
+        ym = y0 + fingers.width / 2
+        d.rect("li", left, ym - 0.085, right, ym + 0.085)
 
     well = (inner[0] - RING - 0.6 - 1.05, inner[1] - RING - 0.6 - 1.05,
             inner[2] + RING + 0.6 + 1.05, inner[3] + RING + 0.6 + 1.05)
