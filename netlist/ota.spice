@@ -89,11 +89,12 @@ XM14     XP     P1E    XN     WR1    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=
 * The well WR1 is switched, not tied to XN. In the first 5 ns of hold the
 * first stage slews and XN rises up to 0.34 V above XP at ss_cold, which
 * forward biased a well on XN. XMW1 and XMW2 join the well to XP and XN in
-* track. In hold XMW3 pulls it to about |Vtp| above VSS, below XP and XN.
-* XMW3 is a PMOS because the ota has no inverse of P1E.
-XMW1     WR1    P1E    XP     WR1    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well only, no DC load
-XMW2     WR1    P1E    XN     WR1    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well only, no DC load
-XMW3     VSS    P1E    WR1    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while P1E is high, so no crowbar with XMW1 and XMW2
+* track. In hold XMW3 pulls it to about |Vtp| above VSS, 0.51 to 0.57 V at
+* ss_cold, while XP and XN stay above 0.67 V. XMW3 is a PMOS because the ota
+* has no inverse of P1E.
+XMW1     WR1    P1E    XP     WR1    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries only the well's charge
+XMW2     WR1    P1E    XN     WR1    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries only the well's charge
+XMW3     VSS    P1E    WR1    VDD    sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while P1E is high, never on with XMW1 and XMW2
 
 * ---- second stage ----
 * The second stage has a tail of its own (XM21). Without it, the output CM
