@@ -502,3 +502,23 @@ ramp (powerup, signoff sim, the device's junction currents). The n-well is
 now switched, by XMWV to VDD in hold and by XMWT to the top plate in track,
 so only the well itself is charged through the junction, 23.7 nA and
 0.17 nA on the same ramps.
+
+39. First-stage reset well forward biased in hold
+--------------------------------------------------
+
+The first-stage reset XM14 sat in its own isolated p-well with the body on
+XN. When P1E falls the first stage slews for about 5 ns, and XN rose up to
+0.34 V above XP at ss_cold, so the well's junction on XP was 0.330 V
+forward (junction_forward, 0.304 V at ss_hot; step, signoff sim). A body
+on VSS was not taken, because the body effect about doubles the switch's
+resistance, and the reset residue grows exponentially with it. The well is
+now a net of its own, WR1, joined to XP and XN in track by two 1 um lvt
+NMOS on P1E and pulled toward VSS in hold by a 1 um PMOS on P1E with its
+n-well on VDD, since the ota has no inverse of P1E. In hold the well rests
+at 0.51 to 0.57 V while XP and XN stay above 0.67 V at ss_cold. The worst
+forward bias inside the ota is then 0.064 V, and junction_forward at
+ss_cold reads 0.258 V on the top-plate switch. The reset residue, hold
+error, phase margin and DC gain moved by a few percent at most, and the
+noise estimate rose by 1.2 to 1.5 uV near 1 GHz, where the second crossing
+moved from 1.046 to 1.071 GHz with the new junction loads on XP and XN.
+The drawn ota grew by 263 um2 and its wiring by 44 fF.
