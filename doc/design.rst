@@ -145,8 +145,8 @@ first-stage outputs float and the charge on Cc1 and Cc2 holds the
 difference. An lvt NMOS inside the ota, 96 um wide, therefore also joins XP
 and XN while P1E is high. It sits in an isolated p-well of its own, WR1,
 which two 1 um lvt NMOS join to XP and XN while P1E is high and a 1 um PMOS
-pulls toward VSS in hold, where it rests at 0.51 to 0.57 V below XP and XN
-(0.67 V or more at ss_cold). With the well on XN, XN rose up to 0.34 V above
+pulls toward VSS in hold, where it rests at 0.51 to 0.57 V, under XP and
+XN at 0.67 V or more (ss_cold). With the well on XN, XN rose up to 0.34 V above
 XP as the first stage slewed at the start of a hold, and the well's junction
 on XP was 0.33 V forward (Ocosh design failures, section 39). The second stage turns this
 switch's resistance into a Miller capacitance of about gm2 R Cc2 on the
