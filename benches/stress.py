@@ -379,7 +379,8 @@ def main(argv=None):
     print(f"junction_forward_v = {result['forward'][0]:.5f}")
     print(f"junction_forward set by {result['forward'][1]}")
     if "current" in result:
-        print(f"ramp_junction_ua = {1e6 * result['current'][0]:.4f}")
+        # a junction that carries only reverse current forwards none
+        print(f"ramp_junction_ua = {1e6 * max(result['current'][0], 0.0):.4g}")
         print(f"ramp_junction set by {result['current'][1]}")
     if not arguments.keep:
         (folder / RAW_FILE).unlink()
