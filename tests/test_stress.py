@@ -210,6 +210,21 @@ def test_measure_prints_the_figures_and_removes_the_raw(tmp_path):
     assert not (tmp_path / "stress.raw").exists()
 
 
+def test_measure_prints_no_negative_ramp_current(tmp_path):
+    for name in ("deck.sp", "parts.spice"):
+        shutil.copy(CASES / name, tmp_path / ("run.sp" if name == "deck.sp" else name))
+    vectors = levels(vdd=[(0, 0.0), (1, 0.9)])
+    devices, _, _ = stress.circuit(CASES / "deck.sp")
+    for device in devices:
+        if device["kind"] != "diode":
+            for which in ("ibs", "ibd"):
+                vectors[stress.current_vector(device, which)] = np.full(POINTS, -1e-12)
+    write_raw(tmp_path / "stress.raw", vectors)
+    result = run_measure(tmp_path, "--from-vdd", "1.71", "--ramp-current")
+    assert result.returncode == 0, result.stderr
+    assert "ramp_junction_ua = 0\n" in result.stdout
+
+
 def test_missing_net_truncated_or_absent_raw_fails(tmp_path):
     for name in ("deck.sp", "parts.spice"):
         shutil.copy(CASES / name, tmp_path / ("run.sp" if name == "deck.sp" else name))
