@@ -901,7 +901,12 @@ current of any device while VDD ramps up to 1.71 V. Some junctions must
 conduct then, because a well or plate that trails VDD is charged through
 them.
 
-12. Known limitations
+12. Simulation cost
+-------------------
+
+PLACEHOLDER
+
+13. Known limitations
 ---------------------
 
 The step bench's judged holds and every other whole-circuit record begin

@@ -18,8 +18,12 @@ which added the ff_hot corner and ten findings (R3). The repairs of R3 changed
 the bias generator, the first-stage CM loop, the well ties of the mid-rail
 switches and the amplifier's scale, and were reviewed once more by one
 reviewer who had no part in them, with runs on a copy of the project (RV).
-The table below keeps every finding with its severity, the fix or the reason
-for none, the test or run that covers it and the result of that run.
+The circuit as built, with the ota drawn and extracted, was read once more
+as a whole and run on copies, which added the R4 findings. The rows that
+read every device for its ratings found the DS cases in the circuits that
+no row had read before. The table below keeps every finding with its
+severity, the fix or the reason for none, the test or run that covers it
+and the result of that run.
 
 Results name the run that made them. "CI run" is the whole sign-off of
 this revision's CI job (``.ci/run``) on a clean clone, with the ota
@@ -428,3 +432,108 @@ The findings are listed below, most severe first within each group.
      - hold_loop at tt reads 176.5 uV at 27 C and 209.8 and 210.8 uV at
        125 C again (signoff sim), and noise_estimate agrees with the model's
        own hold deck at every corner: 219.1 uV at ff_hot in both (CI run).
+   * - R4-13
+     - major
+     - The CI job took 54 minutes and about 21,600 CPU seconds on 8 cores, so
+       a machine with fewer cores would not finish inside CI's 120 minutes.
+       Magic's extraction of the ota holds 963 finger devices against the
+       schematic's 47, and every whole-circuit bench paid for them.
+     - ``make layout`` merges the parallel fingers of the extraction into one
+       device each (``tools/merge_fingers.py``, with its tests), and both
+       configurations simulate that netlist as the ota's extracted one.
+       ``.ci/run`` prints the CPU time of the whole job and of every bench.
+     - Step at tt: 46 against 216 CPU seconds, hold_error 0.0075122
+       against 0.0075198 % FS (signoff sim). CI run: see the ci-time entry
+       of the pending list and Ocosh circuit design, section 12.
+   * - R4-1
+     - major
+     - switch_stress read only the bootsw devices. Its worst pair, XMGATE's
+       drain to gate at ff_cold, was VDD plus a 54 mV kick from the P1
+       edge, and the specification's 20 mV VDD tone took it to 1.964 V. No
+       row read the other devices.
+     - Own rows device_stress (every MOS device of the whole circuit, read
+       from the netlist as simulated) and device_stress_tone (ff_cold with
+       the tone). The bootsw kick was cut (Ocosh design failures,
+       section 37). The new rows found the bias start-up nodes, CLKPD and
+       clkgen's stack and phase nodes past the rails (DS-1 to DS-3).
+     - device_stress 1.924 V and device_stress_tone 1.943 V at ff_cold
+       (step, signoff sim); CI run: Ocosh circuit design, section 11.
+   * - R4-2
+     - major
+     - cmfb_tg tied both bodies to terminal A, so in park the PMOS p+ on
+       the sense plates was 0.5 to 0.88 V forward over n-wells on the
+       outputs, and in operation the VCM-bodied gates were 0.3 to 0.74 V
+       forward at the phase edges. The parasitic bipolars are not in the
+       models.
+     - Bodies on the rails, gates twice as wide, outputs held on VCM while
+       parked (Ocosh design failures, section 36). Own rows
+       junction_forward and junction_forward_powerup, own row
+       ramp_junction_current, and the planted fault cmfb_body_on_terminal.
+       The bootsw charge device got a switched well (section 38) and the
+       ota's first-stage reset one too (DS-4).
+     - CMFB devices at most 7 mV forward (signoff sim). junction_forward
+       0.258 to 0.286 V over the corners, set by the top-plate switch
+       (signoff sim); CI run: Ocosh circuit design, section 11.
+   * - R4-4
+     - major
+     - The output offset was stated from eight seeds (sigma 2.35 mV, worst
+       0.36 % FS), and the rejection benches' 5 mV offset bound was 2.1
+       sigma.
+     - step_offset runs 32 fixed seeds at tt (own rows
+       hold_error_nooffset_tt and offset_3sigma) and 8 at ss_cold and
+       ff_hot. The rejection benches' bound is the mean plus four sigma,
+       rounded up to 10 mV.
+     - 32 seeds at tt: mean -0.45 mV, sigma 2.24 mV, mean -7.18 and
+       +6.28 mV at three sigma (step_offset, signoff sim); CI run: Ocosh
+       circuit design, section 6.
+   * - R4-7
+     - major
+     - hold_loop's .noise read 132.6 instead of 209.8 uV with the whole
+       circuit left powered, and the cause was not shown.
+     - Each analysis of hold_loop and the model's noise run is checked
+       against the settled holds (hold_loop) or its own op (model) at the
+       outputs, first-stage outputs, CMC and tail through device probes,
+       and prints no phase margin or noise beyond 3 mV (1 mV in the
+       model). The top plates take their settled level (Ocosh design
+       failures, section 34).
+     - Normal runs agree within 0.4 mV (hold_loop at tt) and 0.0005 mV
+       (model at tt). A copy whose .noise was forced to the transient
+       operating point read 609 to 721 mV off, 47 to 64 uV of plain
+       noise, and printed no estimate (Ocosh circuit design, section 5).
+   * - DS-1
+     - major
+     - Bias start-up nodes ST and SQ fell 0.47 V and N1 0.29 V below VSS
+       when PD fell, so devices across them saw up to 2.29 V and drain
+       junctions were forward biased.
+     - Follower onto N1, pull-ups switched at their supply end, slow
+       release of the bias (Ocosh design failures, section 32).
+     - No bias device sets device_stress at any corner (step and powerup,
+       signoff sim).
+   * - DS-2
+     - minor
+     - CLKPD fell 0.2 V below VSS at the clock edges behind a minimum
+       inverter.
+     - 4 and 8 um inverter (section 33).
+     - CLKPD within 21 mV of VSS at ff_cold (step deck run again).
+   * - DS-3
+     - major
+     - clkgen's stack nodes and P2B rose up to 51 mV above VDD at the fast
+       edges of ff_cold, 1.955 V with the VDD tone.
+     - clkgen reworked at its stack and phase nodes (section 40).
+     - device_stress_tone 1.943 V at ff_cold (step, signoff sim).
+   * - DS-4
+     - major
+     - The ota's first-stage reset had its isolated p-well on XN, whose
+       junction on XP was 0.33 V forward while the first stage slewed at
+       ss_cold.
+     - Switched well WR1 (section 39).
+     - Worst junction inside the ota 0.064 V (step deck run again at
+       ss_cold); ota.toml SIGNOFF PASS with the new devices (signoff run).
+   * - DS-5
+     - minor
+     - With the outputs held on VCM while parked, VCM supplies about 80 uA
+       at ss_cold and up to 1 mA for about 50 ns while the bias starts,
+       because the second stage is not balanced while CMC sits on VBCM.
+     - Not fixed. It lasts only while parked, before RDY, and is stated in
+       the design notes (Ocosh circuit design, section 4).
+     - powerup at ss_cold and ff_hot (signoff sim).

@@ -522,3 +522,16 @@ error, phase margin and DC gain moved by a few percent at most, and the
 noise estimate rose by 1.2 to 1.5 uV near 1 GHz, where the second crossing
 moved from 1.046 to 1.071 GHz with the new junction loads on XP and XN.
 The drawn ota grew by 263 um2 and its wiring by 44 fF.
+
+41. Output reset well behind the outputs at the end of the ramp
+----------------------------------------------------------------
+
+Once the CMFB held the outputs on VCM while parked, the outputs rose with
+VCM as VDD ramped up, while the n-well WRP of the output reset's PMOS,
+tied to them only through lvt PMOS ties on P1EB, stayed behind until the
+outputs passed those ties' threshold. At ss_cold on the 10 ns ramp the
+outputs stood 0.357 V above WRP at the moment VDD reached 1.71 V
+(junction_forward_powerup, powerup, signoff sim). Two 1 um lvt NMOS ties
+on P1E now join WRP to the outputs beside the PMOS ties, and carry it
+along at low levels. The row then reads 0.261 V there, set by the
+top-plate switch.
