@@ -532,6 +532,7 @@ tied to them only through lvt PMOS ties on P1EB, stayed behind until the
 outputs passed those ties' threshold. At ss_cold on the 10 ns ramp the
 outputs stood 0.357 V above WRP at the moment VDD reached 1.71 V
 (junction_forward_powerup, powerup, signoff sim). Two 1 um lvt NMOS ties
-on P1E now join WRP to the outputs beside the PMOS ties, and carry it
-along at low levels. The row then reads 0.261 V there, set by the
-top-plate switch.
+on PARK now join WRP to the outputs beside the PMOS ties while parked, and
+carry it along at low levels. The same ties on P1E kicked the floating
+well 40 mV above VDD at every start of track (1.9495 V with the VDD tone at
+ff_cold), so they are gated by PARK, which falls once.

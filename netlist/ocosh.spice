@@ -110,10 +110,11 @@ XMWRP2  WRP  P1EB  OUTP  WRP   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=
 XMWRP3  WRP  P2B   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width for less channel charge into the floating well
 * The PMOS ties pass nothing below their threshold, and while VDD ramped up
 * the CMFB's park gates lifted the outputs 0.36 V above the lagging WRP at
-* ss_cold. NMOS ties on P1E, high whenever the outputs are joined, carry WRP
-* along at low levels.
-XMWRP4  WRP  P1E   OUTN  VSS   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMWRP5  WRP  P1E   OUTP  VSS   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* ss_cold. NMOS ties on PARK carry WRP along at low levels while parked.
+* Ties on P1E did the same, but their gates kicked the floating well 40 mV
+* above VDD at every start of track.
+XMWRP4  WRP  PARK  OUTN  VSS   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMWRP5  WRP  PARK  OUTP  VSS   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XDRP    VSS  WRP   sky130_fd_pr__model__parasitic__diode_ps2dn area=13 perim=18  $ n-well of the 8 um XMRP
 
 * ---- VCM decoupling ------------------------------------------------------
