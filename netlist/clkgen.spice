@@ -19,7 +19,7 @@ XMCP1   CLKN  CLK   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1.5  nf=1 a
 XMCP2   CLKN  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- track core ------------------------------------------------------------
-XMTN1   T     CLKN  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NOR with the delayed P2, stacked PMOS at 2x
+XMTN1   T     CLKN  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=3    nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NOR with the delayed P2, wide for the CLK to P1E delay
 XMTN2   T     P2D   VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTP1   TM    CLKN  VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um slows T, whose rise kicked EM and LM past VDD
 XMTP2   T     P2D   TM    VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,8 +28,8 @@ XMTC    VSS   TM    VSS   VSS   sky130_fd_pr__nfet_01v8     L=1    W=1    nf=1 a
 * ---- early phase P1E -------------------------------------------------------
 XMEN1   P1EN  T     VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=3    nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NOR with PD holds P1E high while parked
 XMEN2   P1EN  PD    VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEP1   EM    T     VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ T outside, next to P1EN its edge kicked the node above VDD
-XMEP2   P1EN  PD    EM    VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um slows P1EN, whose rise lifted P1E 37 mV through its gate
+XMEP1   EM    T     VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=10   nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58  $ T outside, next to P1EN its edge kicked the node above VDD
+XMEP2   P1EN  PD    EM    VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=10   nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58  $ 10 um slows P1EN, whose rise lifted P1E 37 mV at 12 um
 XMEC    VSS   EM    VSS   VSS   sky130_fd_pr__nfet_01v8     L=1    W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MOS load on the stack node
 XMEIN   P1E   P1EN  VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=12   nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ about 250 fF of P1E load, most of it the first-stage reset
 XMEIP   P1E   P1EN  VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=24   nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
