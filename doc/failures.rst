@@ -523,6 +523,26 @@ noise estimate rose by 1.2 to 1.5 uV near 1 GHz, where the second crossing
 moved from 1.046 to 1.071 GHz with the new junction loads on XP and XN.
 The drawn ota grew by 263 um2 and its wiring by 44 fF.
 
+40. clkgen nodes kicked past the rails at the fast edges
+---------------------------------------------------------
+
+At ff_cold device_stress read 1.941 V, and 1.955 V with the 20 mV, 5 MHz
+tone on VDD (step, signoff sim). clkgen's stack nodes, CLKN, P2B, P1EB and
+the output-reset well WRP went up to 51 mV past VDD and TD 42 mV below
+VSS, because fast edges coupled through gate-drain and channel capacitance
+into nodes held by weak or turning-off devices: the CLK edge into CLKN
+through the NAND, the T and M edges into the floating PMOS stack nodes,
+P2's 60 ps rise into P2B, P1E into P1EB, and the well ties' channel charge
+into WRP and WRN as P2 and P2B switched. The CLK NAND, the T pull-up, the
+P1EN stack, the P1EB inverter and XMHBN are narrower, and P2 rises through
+a 6 um pull-up. XMHBP stays 16 um wide to hold P2B when the flip PMOS well
+returns to VDD at each start of track. The stack nodes and TD take MOS
+loads, and the reset-well ties to the rails are of minimum width. Every
+clkgen node then stays within about 35 mV of the rails, the rows read
+1.926 V plain and 1.943 V with the tone at ff_cold, every non-overlap grew
+by 30 to 70 ps, and CLK to P1E fall is 0.48 ns at ss_cold. The worst pair
+with the tone is now the flip NMOS's well tie XMWN2 against P1.
+
 41. Output reset well behind the outputs at the end of the ramp
 ----------------------------------------------------------------
 

@@ -28,7 +28,8 @@ The INP side is drawn below. The INN side mirrors it, with its top plate on the 
  !EN_BIAS --> bias ----> IBIAS --> ota (first-stage reset on P1E)
  OUTP, OUTN, VCM, VBCM, PARK --> cmfb --> CMC --> ota second-stage loads
 
- ota: drawn (layout/ota.py) and simulated extracted in every bench;
+ ota: drawn (layout/ota.py) and simulated from its extraction, with its
+      parallel fingers merged (tools/merge_fingers.py), in every bench;
  ctrl: synthesised SystemVerilog, simulated as kit standard cells;
       every other block: schematic with estimated wire loads
 ```
