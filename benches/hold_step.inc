@@ -11,10 +11,12 @@
 * ============================================================================
 .csparam trelease = {trelease}
 
-* The tone on VDD is off unless a row sets vtone. Its crests fall on the
-* P1 edges at 50 ns + k * 200 ns, where the boosted gates are kicked.
-.param vtone = 0
-vsup   vdd  0    sin({vdd} {vtone} 5meg)
+* The tone on VDD is off unless a row sets vtone. Its crests fall on rising
+* CLK edges at 50 ns + ttone + k * 200 ns, where the boosted gates are
+* kicked, and with ttone = 25 ns on falling ones, where P2 rises and P1E
+* falls.
+.param vtone = 0  ttone = 0
+vsup   vdd  0    sin({vdd} {vtone} 5meg {ttone})
 vgnd   vss  0    0
 vref   vcms 0    {vcm}
 rvcm   vcms vcm  50

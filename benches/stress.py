@@ -109,7 +109,8 @@ def parse(lines):
                 raise StressError(f"subcircuit with no name: {line!r}")
             ports = [token for token in tokens[2:] if "=" not in token and token != "params:"]
             current = (tokens[1], ports, [])
-            subckts[tokens[1]] = current
+            # ngspice keeps the first definition of a name, so does this
+            subckts.setdefault(tokens[1], current)
         elif tokens[0] == ".ends":
             current = None
         elif tokens[0].startswith("."):

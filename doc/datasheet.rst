@@ -247,7 +247,8 @@ more than the devices behind them.
 The own rows device_stress and junction_forward check the two inner
 ratings on every transistor and well diode of the simulated circuit over
 the step run at every corner, and device_stress_tone repeats the first at
-ff_cold with a 20 mV, 5 MHz tone on VDD. The kit's standard cells of ctrl
+ff_cold with a 20 mV, 5 MHz tone on VDD, its crests on rising and, in a
+second run, on falling CLK edges. The kit's standard cells of ctrl
 are left out of both rows (Ocosh circuit design, section 11). The input
 pins were driven only within their operating ranges, so the pin ratings
 are those of the devices and were not simulated beyond them.

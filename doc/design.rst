@@ -866,7 +866,8 @@ hold every transistor of the whole circuit to those ratings.
    * - device_stress_tone
      - 1.95 V
      - The same at ff_cold with a 20 mV, 5 MHz tone on VDD, whose crests
-       fall on the P1 edges at 50 ns + k * 200 ns
+       fall on rising CLK edges (50 ns + k * 200 ns) and, in a second run,
+       on falling ones (75 ns + k * 200 ns)
    * - junction_forward
      - 0.3 V
      - Largest forward bias of any junction over the step run, at every
@@ -897,9 +898,12 @@ up to 0.4 V past the rails in simulation, which says nothing of the
 silicon. Their ports are read wherever a device of the IP touches them.
 
 The powerup run also prints ramp_junction_ua, the largest forward junction
-current of any device while VDD ramps up to 1.71 V. Some junctions must
-conduct then, because a well or plate that trails VDD is charged through
-them.
+current of any MOS junction while VDD ramps up to 1.71 V, and the own row
+ramp_junction_current holds it to 10 uA. Some junctions must conduct then,
+because a well or plate that trails VDD is charged through them. The well
+diodes are left out of the current, because in a transient ngspice's diode
+current carries the junction's charging current too, and they are read by
+their forward bias alone.
 
 12. Simulation cost
 -------------------

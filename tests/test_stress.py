@@ -112,6 +112,11 @@ def test_saves_split_long_lists_and_refuse_too_many(monkeypatch):
         stress.saves_script(CASES / "deck.sp", currents=False)
 
 
+def test_first_definition_of_a_subcircuit_counts():
+    devices, _, _ = stress.circuit(CASES / "twice.sp")
+    assert [device["name"] for device in devices] == ["xdut.xmfirst"]
+
+
 @pytest.mark.parametrize("deck", ["undefined.sp", "nomos.sp", "ports.sp", "missing.sp"])
 def test_bad_decks_fail(deck):
     with pytest.raises(stress.StressError):
