@@ -32,9 +32,11 @@ BENCHES = [
     ("ota_ol",    "ota",            {}, ["dc_gain_db", "out_cm_v", "cm_op_diff_mv", "idd_ota_ma"]),
     ("hold_loop", "ota",            {}, ["pm_deg", "ugf_loop_hz", "f180_over_ugf", "noise_estimate_uv"]),
     ("cm_loop",   "cmfb",           {}, ["pm_out_deg", "pm_fs_deg"]),
-    ("powerup",   "bias",           {"tramp": "1e-6"}, ["hold_err_pct", "out_cm_err_mv"]),
+    ("powerup",   "bias",           {"tramp": "1e-6"}, ["hold_err_pct", "out_cm_err_mv",
+                                                         "junction_forward_v"]),
     ("step",      "bootsw, clkgen", {}, ["hold_err_pct", "err_14ns_pct", "stress_v",
-                                         "dout_p1e_mv", "tp_dev_mv", "out_cm_err_mv"]),
+                                         "dout_p1e_mv", "tp_dev_mv", "out_cm_err_mv",
+                                         "device_stress_v", "junction_forward_v"]),
     ("headroom",  "ota, bias",      {}, []),
 ]
 RON_CROSSING = "slow_cold"
