@@ -26,11 +26,11 @@
 
 * ---- judged level ----
 * The held output must sit within the hold-error limit of the sampled level
-* plus the record's mean offset. That offset is bounded by 10 mV, the mean
-* plus four sigma of the output offset over 32 mismatch seeds at tt (mean
-* -0.45 mV, sigma 2.24 mV, step_offset, signoff sim), rounded up, so that a
-* circuit which never holds cannot pass on its own level. The row
-* offset_3sigma keeps the offset's three sigma inside the same bound.
+* plus the record's mean offset. That offset is bounded by 10 mV, above the
+* mean plus four sigma of the output offset over 32 mismatch seeds at tt
+* (8.5 mV from a mean of +0.61 mV and a sigma of 1.97 mV, step_offset, CI
+* run), so that a circuit which never holds cannot pass on its own level.
+* The row offset_3sigma keeps the offset's three sigma inside the same bound.
 .param holdlimit = 1.2m  offsetbound = 10m
 .csparam holdlimit   = {holdlimit}
 .csparam offsetbound = {offsetbound}
