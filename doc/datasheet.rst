@@ -25,9 +25,10 @@ second stage splits the complex pole pair. Each output drives a 1 pF load.
 The main features are listed below.
 
 - Hold error below 0.1 % FS from 18 to 24.5 ns after a full-scale step, at
-  every corner.
-- Bootstrapped input switches in switched isolated p-wells, with no device
-  terminal pair beyond the 1.95 V rating of the 1.8 V devices.
+  every corner, with the output offset (section 6) excluded.
+- Bootstrapped input switches in switched isolated p-wells, and no terminal
+  pair of any device of the IP beyond the 1.95 V rating of the 1.8 V
+  devices (section 4).
 - Switched-capacitor output CMFB and a continuous-time first-stage CM loop.
 - Constant-gm and threshold bias references with their own start-up.
 - A power-up sequencer (ctrl) that enables the bias first, releases the
@@ -142,7 +143,8 @@ OUTN inside the hold window.
    * - 0.3 or more later
      - P2 rises, and the amplifier slews and settles
    * - 18 to 24.5
-     - Hold window, in which the hold error is below 0.1 % FS
+     - Hold window, in which the hold error less the offset is below
+       0.1 % FS
    * - 25
      - CLK rises and P2 falls, then P1 and P1E rise after the non-overlap,
        which leaves about 24 ns of track
@@ -330,39 +332,48 @@ is 175 by 203 um with 3,770 fF of wiring capacitance.
 
 The output offset is not trimmed. The step_offset testbench settles two
 300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled errors
-as the offset. The figures below come from eight fixed-seed mismatch samples
-at each corner, in the CI run, with the ota extracted and ctrl in the
-circuit (Ocosh circuit design, section 6).
+as the offset. The figures below come from 32 fixed-seed mismatch samples
+at tt and eight at ss_cold and ff_hot, in the CI run, with the ota
+extracted and ctrl in the circuit (Ocosh circuit design, section 6).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 10 14 14 14 16 16
 
    * - Corner
+     - Seeds
      - Mean (mV)
-     - Standard deviation (mV)
+     - Sigma (mV)
+     - 3 sigma (mV)
      - Range (mV)
      - hold_error_nooffset worst (% FS)
    * - tt
-     - -0.18
-     - 2.35
-     - -4.20 to +2.64
-     - 0.0093
+     - 32
+     - +0.61
+     - 1.97
+     - 5.92
+     - -3.17 to +4.25
+     - 0.0083
    * - ss_cold
-     - -0.18
-     - 2.35
-     - -4.28 to +2.64
-     - 0.0101
+     - 8
+     - +0.01
+     - 2.03
+     - 6.08
+     - -3.09 to +2.90
+     - 0.0134
    * - ff_hot
-     - -0.17
-     - 2.34
-     - -4.13 to +2.67
-     - 0.0160
+     - 8
+     - +0.04
+     - 2.09
+     - 6.26
+     - -3.26 to +3.12
+     - 0.0163
 
-The offset is about 2.4 mV rms (0.2 % FS). It is outside the hold_error
-row, which runs without mismatch, and the hold error less the offset is the
-own row hold_error_nooffset. The same seeds give nearly the same offsets at
-every corner, because the mismatch sits in the same devices.
+The offset's three sigma about the mean at tt spans -5.3 to +6.5 mV, about
+0.5 % FS. The hold error of section 5 excludes the offset, because the
+hold_error row runs without mismatch, so a held output differs from its
+sampled input by the offset plus at most that hold error. The hold error
+less the offset is the own row hold_error_nooffset.
 
 7. Power-up and power-down
 --------------------------

@@ -382,38 +382,54 @@ the same estimate from its own run of the hold configuration.
 The output offset comes from the step_offset bench, which settles two
 300 ns holds at -FS/2 and +FS/2 and takes the mean of the two settled
 errors. The hold error less that offset is the row hold_error_nooffset. The
-figures below come from the eight fixed-seed mismatch samples of each
-corner in the CI run of this revision, with the ota extracted.
+figures below come from 32 fixed-seed mismatch samples at tt and eight at
+ss_cold and ff_hot in the CI run of this revision, with the ota extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 10 14 14 14 16 16
 
    * - Corner
-     - Offset mean (mV)
-     - Standard deviation (mV)
+     - Seeds
+     - Mean (mV)
+     - Sigma (mV)
+     - 3 sigma (mV)
      - Range (mV)
      - hold_error_nooffset worst (% FS)
    * - tt
-     - -0.18
-     - 2.35
-     - -4.20 to +2.64
-     - 0.0093
+     - 32
+     - +0.61
+     - 1.97
+     - 5.92
+     - -3.17 to +4.25
+     - 0.0083
    * - ss_cold
-     - -0.18
-     - 2.35
-     - -4.28 to +2.64
-     - 0.0101
+     - 8
+     - +0.01
+     - 2.03
+     - 6.08
+     - -3.09 to +2.90
+     - 0.0134
    * - ff_hot
-     - -0.17
-     - 2.34
-     - -4.13 to +2.67
-     - 0.0160
+     - 8
+     - +0.04
+     - 2.09
+     - 6.26
+     - -3.26 to +3.12
+     - 0.0163
 
-The offset is not trimmed. It is about 2.4 mV rms (0.2 % FS) and is not
-part of the hold_error row, which runs without mismatch. The same seeds give
-nearly the same offsets at every corner, because the mismatch comes from the
-same devices.
+The offset is not trimmed. Its three sigma about the mean at tt, -5.3 to
++6.5 mV (0.5 % FS), is held by the own row offset_3sigma inside 10 mV,
+the bound that the rejection benches set on a record's mean offset, which
+lies above the mean plus four sigma (8.5 mV). A held output therefore
+differs from its sampled input by the offset, several times the hold-error
+limit, and the hold_error row, which runs without mismatch as the
+specification writes it, covers the error less that offset only. The same
+seeds give nearly the same offsets at every corner, because the mismatch
+comes from the same devices. The merged extraction of the ota draws each
+device's mismatch once at its total width (section 7), so these samples
+differ one by one from those of the finger-by-finger extraction, which gave
+a sigma of 2.35 mV over eight seeds.
 
 7. Layout
 ---------
