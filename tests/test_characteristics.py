@@ -67,6 +67,16 @@ def test_samples_and_conditions(tmp_path, values):
     assert line[6] == "hold_loop, test run, 4 runs"
 
 
+def test_statistic_of_samples_names_its_corner():
+    corners = {"tt": {"process": "tt", "vdd": 1.8, "temp": 27}}
+    text = characteristics.conditions("tt, 3sigma of 32 samples", corners, {"name": "offset"}, {})
+    assert text == "tt (tt, 1.8 V, 27 C), 3sigma of 32 samples"
+    entries = [("tt, 3sigma of 32 samples", -7.0, "mV"), ("tt, 3sigma of 32 samples", 6.0, "mV")]
+    assert characteristics.typical(entries) == (-7.0, 6.0, 2)
+    with pytest.raises(characteristics.RunError):
+        characteristics.conditions("xx, 3sigma of 32 samples", corners, {"name": "offset"}, {})
+
+
 def test_two_sided_outside_either_limit():
     row = {"name": "level", "min": 0.87, "max": 0.93}
     low = ("tt", 0.86, "V")

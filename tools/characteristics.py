@@ -171,9 +171,17 @@ def worst(row, entries):
     return where, value, side if (low is not None and high is not None) else None
 
 
+STATISTIC = re.compile(r"^(\S+),\s+(\S+ of \d+ samples)$")
+
+
+def corner_of(where):
+    """Corner name of a run, also of a statistic such as 'tt, 3sigma of 32 samples'."""
+    return where.split()[0].rstrip(",")
+
+
 def typical(entries):
     """tt values: one number, or the range of several (samples, conditions)."""
-    found = [value for where, value, _ in entries if where.split()[0] == "tt"]
+    found = [value for where, value, _ in entries if corner_of(where) == "tt"]
     if not found:
         return None
     return min(found), max(found), len(found)
@@ -204,7 +212,8 @@ CONDITION_UNITS = {"temp": ("C", 1.0), "vdd": ("V", 1.0), "tramp": ("us", 1e-6),
 
 def conditions(where, corners, row, count_by_corner):
     """Corner, its process, supply and temperature, with any at-values put in."""
-    tokens = where.split()
+    statistic = STATISTIC.match(where)
+    tokens = [statistic.group(1)] if statistic else where.split()
     corner_name = tokens[0]
     corner = corners.get(corner_name)
     if corner is None:
@@ -236,6 +245,8 @@ def conditions(where, corners, row, count_by_corner):
     parts += extra
     if sample is not None:
         parts.append(f"sample {sample} of {count_by_corner.get(corner_name, '?')}")
+    if statistic:
+        parts.append(statistic.group(2))
     return ", ".join(parts)
 
 
@@ -289,13 +300,13 @@ def build_rows(rows, corners, benches, extracted, values, items, run_name):
                                f"the row is in {row.get('unit')!r}")
         count_by_corner = {}
         for where, _, _ in entries:
-            corner_name = where.split()[0]
+            corner_name = corner_of(where)
             if "sample" in where.split():
                 count_by_corner[corner_name] = count_by_corner.get(corner_name, 0) + 1
         # a sampled row at several conditions has that many samples per condition
         for corner_name in count_by_corner:
             conditions_seen = {re.sub(r"sample \d+", "", where).strip() for where, _, _ in entries
-                               if where.split()[0] == corner_name}
+                               if corner_of(where) == corner_name}
             count_by_corner[corner_name] //= max(len(conditions_seen), 1)
 
         where, value, side = worst(row, entries)
