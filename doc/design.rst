@@ -521,12 +521,318 @@ other values. Neither netlist models a gradient across the fingers.
 8. Performance
 --------------
 
-The figures below come from the CI run of this revision on a clean clone, at
-every corner of the specification, with the ota extracted from its layout,
-ctrl in transistors from its gate netlist and the other blocks on the
-schematic with estimated wire loads. The README
-carries the full table of rows, with the runs of the rows that this table
-leaves out.
+The first table below gives every row of the specification and the
+project's own rows at every corner, from the CI run of this revision on a
+clean clone, with the ota simulated from its extraction with the fingers
+merged, ctrl in transistors from its gate netlist and the other blocks on
+the schematic with estimated wire loads. Each cell is the worst value of
+the row at that corner over its conditions and mismatch samples, and a dash
+marks a corner that the row does not run. The README carries the worst
+value of each row with its margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 12 12 12 12 12
+
+   * - Row
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - dc_gain
+     - dB
+     - 80.69
+     - 78.32
+     - 83.67
+     - 80.68
+     - 75.45
+   * - phase_margin
+     - deg
+     - 85.02
+     - 87.45
+     - 87.37
+     - 83.09
+     - 81.97
+   * - hold_error
+     - %FS
+     - 0.007525
+     - 0.02009
+     - 0.00629
+     - 0.008235
+     - 0.01424
+   * - hold_error_tt
+     - %FS
+     - 0.007525
+     - -
+     - -
+     - -
+     - -
+   * - sfdr
+     - dBc
+     - 99.2
+     - -
+     - -
+     - -
+     - -
+   * - rej_vdd
+     - dB
+     - 60.61
+     - -
+     - -
+     - -
+     - -
+   * - rej_gnd
+     - dB
+     - 72.65
+     - -
+     - -
+     - -
+     - -
+   * - noise
+     - uV
+     - 210.1
+     - 203.3
+     - 203.3
+     - 218.6
+     - 218.6
+   * - power
+     - mW
+     - 7.667
+     - -
+     - -
+     - -
+     - -
+   * - model_agreement
+     - %FS
+     - 0.001596
+     - 0.005403
+     - 0.002108
+     - 0.002192
+     - 0.002364
+   * - switch_stress
+     - V
+     - 1.831
+     - 1.749
+     - 1.744
+     - 1.922
+     - 1.923
+   * - cm_phase_margin
+     - deg
+     - 60.62
+     - 62.94
+     - 55.08
+     - 59.57
+     - 65.15
+   * - startup
+     - %FS
+     - 0.008433
+     - 0.02071
+     - 0.006426
+     - 0.008324
+     - 0.01433
+   * - logic_bench
+     - 
+     - 0
+     - -
+     - -
+     - -
+     - -
+   * - logic_checks
+     - 
+     - 1.332e+04
+     - -
+     - -
+     - -
+     - -
+   * - logic_reset
+     - 
+     - 0
+     - -
+     - -
+     - -
+     - -
+   * - flow_violations
+     - 
+     - 0
+     - -
+     - -
+     - -
+     - -
+   * - flow_setup
+     - ns
+     - 37.39
+     - -
+     - -
+     - -
+     - -
+   * - flow_hold
+     - ns
+     - 0.204
+     - -
+     - -
+     - -
+     - -
+   * - sfdr_model
+     - dBc
+     - 117.5
+     - -
+     - -
+     - -
+     - -
+   * - rej_vdd_45m
+     - dB
+     - 53.66
+     - -
+     - -
+     - -
+     - -
+   * - rej_gnd_45m
+     - dB
+     - 60.38
+     - -
+     - -
+     - -
+     - -
+   * - hold_error_nooffset
+     - %FS
+     - -
+     - -
+     - 0.01344
+     - -
+     - 0.01626
+   * - hold_error_nooffset_tt
+     - %FS
+     - 0.008328
+     - -
+     - -
+     - -
+     - -
+   * - offset_3sigma
+     - mV
+     - 6.525
+     - -
+     - -
+     - -
+     - -
+   * - cm_recovery
+     - mV
+     - 9.408
+     - 17.85
+     - 14.52
+     - 2.224
+     - 3.895
+   * - reset_residue
+     - mV
+     - 0.002245
+     - 0.1055
+     - 0.1515
+     - 0.0009174
+     - 0.002049
+   * - top_plate_settling
+     - mV
+     - 0.1626
+     - 0.0225
+     - 0.1464
+     - 0.1194
+     - 0.1891
+   * - noise_estimate
+     - uV
+     - 210.7
+     - 203.3
+     - 203.3
+     - 218.6
+     - 218.6
+   * - out_cm_op
+     - V
+     - 0.8956
+     - 0.8944
+     - 0.8919
+     - 0.897
+     - 0.8995
+   * - ready_hold_error
+     - %FS
+     - 0.008169
+     - 0.02022
+     - 0.006315
+     - 0.007247
+     - 0.01327
+   * - ready_cm_error
+     - mV
+     - 6.951
+     - 10.75
+     - 12.32
+     - 3.709
+     - 1.361
+   * - ctrl_run_delay
+     - cycles
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - ctrl_rdy_delay
+     - cycles
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ctrl_parked
+     - V
+     - 0.0005569
+     - 0.0008898
+     - 0.07684
+     - 0.0003392
+     - 0.000417
+   * - device_stress
+     - V
+     - 1.836
+     - 1.749
+     - 1.771
+     - 1.926
+     - 1.925
+   * - device_stress_tone
+     - V
+     - -
+     - -
+     - -
+     - 1.943
+     - -
+   * - junction_forward
+     - V
+     - 0.2805
+     - 0.2854
+     - 0.2596
+     - 0.2689
+     - 0.282
+   * - junction_forward_powerup
+     - V
+     - 0.2894
+     - 0.2886
+     - 0.2617
+     - 0.2744
+     - 0.2821
+   * - ramp_junction_current
+     - uA
+     - 0.1874
+     - 1.763
+     - 0.191
+     - 0.002134
+     - 1.815
+
+
+The second table gives the figures of the CI run before the fingers were
+merged (the revision with 54 minutes of CI), for the rows that it recorded
+at every corner. The other rows of that run are known by their worst
+values only (README of that revision). Most figures moved by less than the
+change of mismatch draw or finger merge explains. The switch stress fell
+from 1.9437 to 1.923 V and the SFDR rose from 89.4 to 99.2 dBc with the
+input switch's smaller kicks and clkgen's slower edges, the CM recovery
+after a kick rose from 16.0 to 17.9 mV at ss_hot with the CMFB's rail
+bodies, and the startup row, 0.0140 % FS at worst before, now reads
+0.0207 % FS at ss_hot on the 1 us ramp, level with the hold error there.
 
 .. list-table::
    :header-rows: 1
@@ -623,10 +929,8 @@ leaves out.
      - 3.5
      - 4.9
 
-At tt the whole circuit takes 7.65 mW, and the SFDR of a 64-sample record
-near Nyquist is 89.4 dBc with a fundamental of 0.5993 V (CI run). The
-judged holds now follow RDY, so their output CM error is at most 13.1 mV,
-against 50.3 mV when the clocks were released with the bias.
+At tt the whole circuit takes 7.67 mW, and the SFDR of a 64-sample record
+near Nyquist is 99.2 dBc (CI run).
 
 9. Changes from the 0.15 um, 1.35 V design
 ------------------------------------------

@@ -64,6 +64,17 @@ def test_bench_totals_add_every_run_of_a_bench(tmp_path):
     assert cputime.main([str(tmp_path)]) == 0
 
 
+def test_fault_runs_count_apart(tmp_path):
+    write(tmp_path, "spec/step/tt/run.log", "sim_us = 0.85\nTotal analysis time (seconds) = 50\n")
+    write(tmp_path, "faults/cmfb_body/run/spec/step/tt/run.log",
+          "sim_us = 0.85\nTotal analysis time (seconds) = 40\n")
+    rows = cputime.collect(tmp_path)
+    assert dict(rows)["faults/cmfb_body/step/tt"] == (40.0, 0.85)
+    totals = cputime.bench_totals(rows)
+    assert totals["step"] == (50.0, 1)
+    assert totals["faults"] == (40.0, 1)
+
+
 def test_untimed_ac_log_is_listed(tmp_path):
     write(tmp_path, "spec/ota_ol/tt/run.log", "dc_gain_db = 71.2\n")
     assert dict(cputime.collect(tmp_path))["ota_ol/tt"] is None

@@ -40,11 +40,15 @@ def read_log(path):
 
 
 def run_name(path, top):
-    """bench/corner[/sample] from spec/BENCH/CORNER/.../run.log."""
+    """bench/corner[/sample] from spec/BENCH/CORNER/.../run.log, and
+    faults/FAULT/bench/corner for the runs of a planted fault."""
     parts = path.relative_to(top).parts[:-1]
+    prefix = ()
+    if parts[:1] == ("faults",) and len(parts) > 1:
+        prefix = parts[:2]
     if "spec" in parts:
         parts = parts[parts.index("spec") + 1:]
-    return "/".join(parts) or path.parent.name
+    return "/".join(prefix + tuple(parts)) or path.parent.name
 
 
 def collect(top):
