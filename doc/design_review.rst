@@ -21,7 +21,9 @@ reviewer who had no part in them, with runs on a copy of the project (RV).
 The circuit as built, with the ota drawn and extracted, was read once more
 as a whole and run on copies, which added the R4 findings. The rows that
 read every device for its ratings found the DS cases in the circuits that
-no row had read before. The table below keeps every finding with its
+no row had read before. The repairs of R4 and DS were then read by one
+reviewer who had no part in them, by hand and with no simulation, which
+added the CV findings, each then run on a copy. The table below keeps every finding with its
 severity, the fix or the reason for none, the test or run that covers it
 and the result of that run.
 
@@ -537,3 +539,49 @@ The findings are listed below, most severe first within each group.
      - Not fixed. It lasts only while parked, before RDY, and is stated in
        the design notes (Ocosh circuit design, section 4).
      - powerup at ss_cold and ff_hot (signoff sim).
+   * - CV-1
+     - major
+     - The crossing runs predate every repair of R4 and DS, the datasheet
+       still said that every row holds at every crossing, and the new
+       stress and junction figures were in no crossing table, while
+       device_stress_tone and junction_forward have 7 and 14 mV of margin
+       at the corners.
+     - The crossing tables carry device_stress_v and junction_forward_v,
+       and ``make crossings`` was run again on this revision.
+     - Ocosh crossings (make crossings of this revision).
+   * - CV-2
+     - minor
+     - The tone row put its crests on rising CLK edges only, so kicks at the
+       falling edge (P2 rising, P1E falling) met the tone at about +14 mV
+       instead of +20 mV.
+     - device_stress_tone also runs with the tone delayed 25 ns, its crests
+       on falling CLK edges.
+     - device_stress_tone 1.943 V at ff_cold over both (CI run).
+   * - CV-3
+     - major
+     - PD asserted while the circuit runs is simulated by no bench. From
+       CLKPD, P1E and PARK switch two gates before P2 and P2B, so the well
+       ties overlap their rail-side devices for one gate delay, and the
+       power-down edges kick clkgen's CLK NAND stack node and the bias
+       resistor node.
+     - A MOS load on CN, a slow pull-down of the bias's N1 and a slow
+       rise of CLKPD (Ocosh design failures, section 42). The overlap of
+       one gate delay is left, because every junction stays reverse biased
+       through it. No bench of the sign-off raises PD while the circuit
+       runs.
+     - A copy of the step deck with PD raised at 787 ns, at ff_cold, run
+       again outside signoff, whose settings it lacked: before, device_stress
+       2.004 V (clkgen XMCN1 drain to source, CN below VSS) and 1.989 V with
+       the tone on falling edges, and junction_forward 0.296 V (bias XM2
+       body to source, RS below VSS); after, 1.939 to 1.948 V over the plain
+       and both tone runs and 0.277 V.
+   * - CV-4
+     - minor
+     - The powerup bench runs at ngspice's default reltol with a 0.5 ns
+       step, so the peaks that junction_forward_powerup reads might move
+       with the tolerance.
+     - Not changed. The default settings read higher, so the row errs on
+       the safe side.
+     - junction_forward_powerup on the 10 ns ramp at reltol 1e-4 and 0.1 ns
+       read 0.2598 V at ss_cold and 0.2806 V at tt, against 0.2617 and
+       0.2869 V in the CI run (powerup, signoff sim on a copy).

@@ -556,3 +556,18 @@ on PARK now join WRP to the outputs beside the PMOS ties while parked, and
 carry it along at low levels. The same ties on P1E kicked the floating
 well 40 mV above VDD at every start of track (1.9495 V with the VDD tone at
 ff_cold), so they are gated by PARK, which falls once.
+
+42. Power-down edges past the rails
+-----------------------------------
+
+A copy of the step deck with PD raised at 787 ns, in a hold, read device
+stress 2.004 V at ff_cold and a forward junction of 0.296 V (run again
+outside signoff, whose settings it lacked), while no bench of the
+sign-off raises PD with the circuit running. The channel charge of the
+CLK NAND's PDB device took its stack node CN 0.11 V below VSS, the mirror
+diode's pull-down dropped N1 so fast that XM2's gate capacitance took its
+source RS 0.3 V below VSS, and the fast rise of CLKPD through XMEP2's gate
+lifted P1EN about 85 mV above VDD. CN now carries a MOS load, N1's
+pull-down is a slow 2 um device and CLKPD rises through a 1 um PMOS. The
+same copy then reads 1.939 to 1.948 V, with and without the VDD tone, and
+0.277 V.

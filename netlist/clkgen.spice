@@ -15,6 +15,7 @@ XMPKP   PARK  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=2    nf=1 a
 * 3 um they kicked it 46 mV past VDD at ff_cold, so the NAND is kept narrow.
 XMCN1   CLKN  CLK   CN    VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1.5  nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND of CLK and PDB, first of four stages to P1E
 XMCN2   CN    PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     L=0.15 W=1.5  nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMCNC   VSS   CN    VSS   VSS   sky130_fd_pr__nfet_01v8     L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MOS load, XMCN2's channel charge took CN 0.11 V below VSS when PD rose
 XMCP1   CLKN  CLK   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=1.5  nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMCP2   CLKN  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

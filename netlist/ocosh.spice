@@ -85,7 +85,7 @@ XMBPN   BIASPD EN_BIAS BPS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1
 XMBPL   BPS    VDD     VSS VSS sky130_fd_pr__nfet_01v8 L=8    W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow release, about 5 uA
 XMBPP   BIASPD EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCPN   CLKPD  RUN     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds CLKPD against the clock edges on clkgen's 12 um PD gate
-XMCPP   CLKPD  RUN     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMCPP   CLKPD  RUN     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow rise at power-down, a fast one kicked P1EN past VDD
 
 * ---- bias and phases -----------------------------------------------------
 XBIAS   VDD  VSS   BIASPD IBIAS bias
