@@ -1228,7 +1228,32 @@ their forward bias alone.
 12. Simulation cost
 -------------------
 
-PLACEHOLDER
+The sign-off simulates every bench at every corner, and the CI job must
+end within 30 minutes on 8 cores and within 12,000 CPU seconds, so that a
+machine with 2 cores still finishes inside CI's 120-minute limit.
+``.ci/run`` prints the job's wall time, the CPU time of every process that
+it waited for, and the ngspice analysis time of every run and bench
+(``tools/cputime.py``). The table below gives the CPU seconds of each bench
+in the CI run of this revision, the runs of the planted faults counted
+apart, and a budget for each. The budgets leave room for the next pieces
+of work, which add power-up runs with PD held low, the input common-mode
+and duty runs, and three more drawn blocks in every whole-circuit bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18
+
+   * - Bench
+     - Runs
+     - CPU s (CI run)
+     - Budget (CPU s)
+CPUTABLE
+
+The CI run took WALLS on 8 cores and CPUS CPU seconds in all, against
+21,600 CPU seconds and 54 minutes before the fingers of the ota were
+merged. The analysis time of the runs is NGSPICE seconds. The rest is the
+flow and the logic benches, the layout, its DRC, LVS and extraction, the
+tests and the package installs, which ``tools/cputime.py`` does not see.
 
 13. Known limitations
 ---------------------

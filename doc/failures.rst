@@ -571,3 +571,26 @@ lifted P1EN about 85 mV above VDD. CN now carries a MOS load, N1's
 pull-down is a slow 2 um device and CLKPD rises through a 1 um PMOS. The
 same copy then reads 1.939 to 1.948 V, with and without the VDD tone, and
 0.277 V.
+
+43. Noise read low from ngspice's transient operating point
+------------------------------------------------------------
+
+Section 29 mended hold_loop's low noise reading of 132.6 against 209.8 uV by
+powering the whole circuit down after its transient, without showing what
+had gone wrong. Each of ngspice's .ac and .noise analyses finds its own
+operating point, starting from what the previous analysis left. When gmin
+and source stepping fail, ngspice falls back to a transient operating
+point, which starts from zero and runs a fixed time. The bench's DC paths
+are 1 GH inductors, which settle in no such time, so the top plates, CMC
+and the first-stage levels stay far from their DC values, and the noise
+of the devices drops with their currents. A copy of the deck whose .noise
+analyses were forced to that fallback read its probed nodes 609 to 721 mV
+off the settled holds and the plain noise integral at 47 to 64 uV against
+145 to 177 uV at tt (signoff sim), while the loop gain, found before, was
+unchanged. hold_loop now reads its outputs, first-stage outputs, CMC and
+tail after the op and after every .ac and .noise run through device probes
+that keep the operating point of the last analysis, and prints no phase
+margin or noise when any lies more than 3 mV from the settled holds. The
+model's noise run makes the same check against its own op within 1 mV.
+At every corner the analyses agree with the settled holds within 1.01 mV
+(hold_loop, signoff sim).
