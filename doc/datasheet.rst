@@ -65,7 +65,7 @@ The circuit is described in *Ocosh circuit design* and the sequencer in
 .. figure:: ota_layout.png
    :width: 60 %
 
-   The ota layout, 175 by 203 um, drawn by the layout script and rendered
+   The ota layout, 175 by 205 um, drawn by the layout script and rendered
    from its GDS in KLayout by the snapshot script (drawn layout, not a
    simulation).
 
@@ -324,8 +324,8 @@ come from the Python model of error, settling and noise.
 
 The drawn ota is also signed off alone. In the same CI run its DRC (KLayout
 and Magic), LVS (netgen) and extraction passed, and its own row ota_dc_gain
-read 75.5 dB at worst (ff_hot, 20 uA testbench bias) against 66 dB. The cell
-is 175 by 203 um with 3,770 fF of wiring capacitance.
+read 75.4 dB at worst (ff_hot, 20 uA testbench bias) against 66 dB. The cell
+is 175 by 205 um (35,864 um2) with 3,813 fF of wiring capacitance.
 
 6. Output offset over mismatch
 ------------------------------
@@ -353,21 +353,21 @@ extracted and ctrl in the circuit (Ocosh circuit design, section 6).
      - 1.97
      - 5.92
      - -3.17 to +4.25
-     - 0.0083
+     - 0.0108
    * - ss_cold
      - 8
      - +0.01
-     - 2.03
-     - 6.08
+     - 2.02
+     - 6.07
      - -3.09 to +2.90
-     - 0.0134
+     - 0.0131
    * - ff_hot
      - 8
      - +0.04
      - 2.09
      - 6.26
      - -3.26 to +3.12
-     - 0.0163
+     - 0.0152
 
 The offset's three sigma about the mean at tt spans -5.3 to +6.5 mV, about
 0.5 % FS. The hold error of section 5 excludes the offset, because the

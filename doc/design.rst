@@ -402,21 +402,21 @@ ss_cold and ff_hot in the CI run of this revision, with the ota extracted.
      - 1.97
      - 5.92
      - -3.17 to +4.25
-     - 0.0083
+     - 0.0108
    * - ss_cold
      - 8
      - +0.01
-     - 2.03
-     - 6.08
+     - 2.02
+     - 6.07
      - -3.09 to +2.90
-     - 0.0134
+     - 0.0131
    * - ff_hot
      - 8
      - +0.04
      - 2.09
      - 6.26
      - -3.26 to +3.12
-     - 0.0163
+     - 0.0152
 
 The offset is not trimmed. Its three sigma about the mean at tt, -5.3 to
 +6.5 mV (0.5 % FS), is held by the own row offset_3sigma inside 10 mV,
@@ -490,11 +490,11 @@ below.
    * - LVS (Magic extraction, netgen)
      - match
    * - Area (ota.area_um2)
-     - 35,601 (175 by 203 um) um2
+     - 35,864 (175 by 205 um) um2
    * - Wiring capacitance (ota.wiring_fF)
-     - 3,770 fF
+     - 3,813 fF
    * - ota_dc_gain, five corners
-     - 75.5 (ff_hot) to 83.3 dB (ss_cold), 20 uA bench bias, CI run
+     - 75.4 (ff_hot) to 83.3 dB (ss_cold), 20 uA bench bias, CI run
 
 Magic's extraction gives one transistor per drawn finger, 963 in the ota
 against the schematic's 47, and each whole-circuit transient took four to five
@@ -557,35 +557,35 @@ value of each row with its margin.
      - 81.97
    * - hold_error
      - %FS
-     - 0.007525
-     - 0.02009
-     - 0.00629
-     - 0.008235
-     - 0.01424
+     - 0.007541
+     - 0.02012
+     - 0.006289
+     - 0.008237
+     - 0.01426
    * - hold_error_tt
      - %FS
-     - 0.007525
+     - 0.007541
      - -
      - -
      - -
      - -
    * - sfdr
      - dBc
-     - 99.2
+     - 97.28
      - -
      - -
      - -
      - -
    * - rej_vdd
      - dB
-     - 60.61
+     - 60.35
      - -
      - -
      - -
      - -
    * - rej_gnd
      - dB
-     - 72.65
+     - 67.28
      - -
      - -
      - -
@@ -606,11 +606,11 @@ value of each row with its margin.
      - -
    * - model_agreement
      - %FS
-     - 0.001596
-     - 0.005403
-     - 0.002108
-     - 0.002192
-     - 0.002364
+     - 0.001612
+     - 0.005435
+     - 0.002107
+     - 0.002194
+     - 0.002386
    * - switch_stress
      - V
      - 1.831
@@ -627,11 +627,11 @@ value of each row with its margin.
      - 65.15
    * - startup
      - %FS
-     - 0.008433
-     - 0.02071
-     - 0.006426
-     - 0.008324
-     - 0.01433
+     - 0.008682
+     - 0.02047
+     - 0.006236
+     - 0.008297
+     - 0.01452
    * - logic_bench
      - 
      - 0
@@ -683,14 +683,14 @@ value of each row with its margin.
      - -
    * - rej_vdd_45m
      - dB
-     - 53.66
+     - 53.36
      - -
      - -
      - -
      - -
    * - rej_gnd_45m
      - dB
-     - 60.38
+     - 60.39
      - -
      - -
      - -
@@ -699,44 +699,44 @@ value of each row with its margin.
      - %FS
      - -
      - -
-     - 0.01344
+     - 0.01315
      - -
-     - 0.01626
+     - 0.01521
    * - hold_error_nooffset_tt
      - %FS
-     - 0.008328
+     - 0.01076
      - -
      - -
      - -
      - -
    * - offset_3sigma
      - mV
-     - 6.525
+     - 6.52
      - -
      - -
      - -
      - -
    * - cm_recovery
      - mV
-     - 9.408
-     - 17.85
-     - 14.52
-     - 2.224
-     - 3.895
+     - 9.392
+     - 17.84
+     - 14.27
+     - 2.202
+     - 3.913
    * - reset_residue
      - mV
-     - 0.002245
-     - 0.1055
-     - 0.1515
-     - 0.0009174
-     - 0.002049
+     - 0.002213
+     - 0.1056
+     - 0.1514
+     - 0.0009166
+     - 0.001997
    * - top_plate_settling
      - mV
-     - 0.1626
-     - 0.0225
-     - 0.1464
-     - 0.1194
-     - 0.1891
+     - 0.1578
+     - 0.0233
+     - 0.1458
+     - 0.1164
+     - 0.1882
    * - noise_estimate
      - uV
      - 210.7
@@ -746,25 +746,25 @@ value of each row with its margin.
      - 218.6
    * - out_cm_op
      - V
-     - 0.8956
+     - 0.8955
      - 0.8944
-     - 0.8919
+     - 0.8924
      - 0.897
      - 0.8995
    * - ready_hold_error
      - %FS
-     - 0.008169
-     - 0.02022
-     - 0.006315
-     - 0.007247
-     - 0.01327
+     - 0.008007
+     - 0.02039
+     - 0.006384
+     - 0.01504
+     - 0.01331
    * - ready_cm_error
      - mV
-     - 6.951
+     - 6.96
      - 10.75
-     - 12.32
-     - 3.709
-     - 1.361
+     - 12.7
+     - 3.778
+     - 1.302
    * - ctrl_run_delay
      - cycles
      - 10
@@ -790,37 +790,37 @@ value of each row with its margin.
      - V
      - 1.836
      - 1.749
-     - 1.771
-     - 1.926
+     - 1.767
+     - 1.928
      - 1.925
    * - device_stress_tone
      - V
      - -
      - -
      - -
-     - 1.943
+     - 1.946
      - -
    * - junction_forward
      - V
-     - 0.2805
+     - 0.2803
      - 0.2854
-     - 0.2596
-     - 0.2689
+     - 0.2598
+     - 0.2687
      - 0.282
    * - junction_forward_powerup
      - V
+     - 0.2869
      - 0.2894
-     - 0.2886
-     - 0.2617
-     - 0.2744
-     - 0.2821
+     - 0.2631
+     - 0.2768
+     - 0.283
    * - ramp_junction_current
      - uA
      - 0.1874
      - 1.763
      - 0.191
      - 0.002134
-     - 1.815
+     - 1.796
 
 
 The second table gives the figures of the CI run before the fingers were
@@ -828,11 +828,11 @@ merged (the revision with 54 minutes of CI), for the rows that it recorded
 at every corner. The other rows of that run are known by their worst
 values only (README of that revision). Most figures moved by less than the
 change of mismatch draw or finger merge explains. The switch stress fell
-from 1.9437 to 1.923 V and the SFDR rose from 89.4 to 99.2 dBc with the
+from 1.9437 to 1.923 V and the SFDR rose from 89.4 to 97.3 dBc with the
 input switch's smaller kicks and clkgen's slower edges, the CM recovery
-after a kick rose from 16.0 to 17.9 mV at ss_hot with the CMFB's rail
+after a kick rose from 16.0 to 17.8 mV at ss_hot with the CMFB's rail
 bodies, and the startup row, 0.0140 % FS at worst before, now reads
-0.0207 % FS at ss_hot on the 1 us ramp, level with the hold error there.
+0.0205 % FS at ss_hot on the 1 us ramp, level with the hold error there.
 
 .. list-table::
    :header-rows: 1
@@ -930,7 +930,7 @@ bodies, and the startup row, 0.0140 % FS at worst before, now reads
      - 4.9
 
 At tt the whole circuit takes 7.67 mW, and the SFDR of a 64-sample record
-near Nyquist is 99.2 dBc (CI run).
+near Nyquist is 97.3 dBc (CI run).
 
 9. Changes from the 0.15 um, 1.35 V design
 ------------------------------------------
@@ -1233,9 +1233,9 @@ end within 30 minutes on 8 cores and within 12,000 CPU seconds, so that a
 machine with 2 cores still finishes inside CI's 120-minute limit.
 ``.ci/run`` prints the job's wall time, the CPU time of every process that
 it waited for, and the ngspice analysis time of every run and bench
-(``tools/cputime.py``). The table below gives the CPU seconds of each bench
-in the CI run of this revision, the runs of the planted faults counted
-apart, and a budget for each. The budgets leave room for the next pieces
+(``tools/cputime.py``). The table below gives the ngspice runs and CPU
+seconds of each bench in the CI run of this revision, the runs of the
+planted faults counted apart, and a budget for each. The budgets leave room for the next pieces
 of work, which add power-up runs with PD held low, the input common-mode
 and duty runs, and three more drawn blocks in every whole-circuit bench.
 
@@ -1247,13 +1247,77 @@ and duty runs, and three more drawn blocks in every whole-circuit bench.
      - Runs
      - CPU s (CI run)
      - Budget (CPU s)
-CPUTABLE
+   * - step
+     - 7
+     - 446
+     - 600
+   * - powerup
+     - 10
+     - 619
+     - 1,400
+   * - step_offset
+     - 48
+     - 1,806
+     - 1,900
+   * - rej_vdd
+     - 16
+     - 885
+     - 950
+   * - rej_gnd
+     - 16
+     - 1,072
+     - 1,150
+   * - sfdr
+     - 1
+     - 556
+     - 600
+   * - cm_kick
+     - 5
+     - 168
+     - 200
+   * - hold_loop
+     - 15
+     - 682
+     - 750
+   * - ota_ol
+     - 5
+     - 183
+     - 200
+   * - cm_loop
+     - 5
+     - 346
+     - 380
+   * - ctrl_gates
+     - 5
+     - 70
+     - 80
+   * - model
+     - 40
+     - 786
+     - 900
+   * - faults (runs of the planted faults)
+     - 30
+     - 1,007
+     - 1,150
+   * - new benches of the next pieces of work
+     -
+     -
+     - 1,000
+   * - outside ngspice (flow, logic, layout, checks, tests)
+     -
+     - 605
+     - 700
+   * - whole CI job
+     -
+     - 9,232
+     - 11,960
 
-The CI run took WALLS on 8 cores and CPUS CPU seconds in all, against
-21,600 CPU seconds and 54 minutes before the fingers of the ota were
-merged. The analysis time of the runs is NGSPICE seconds. The rest is the
-flow and the logic benches, the layout, its DRC, LVS and extraction, the
-tests and the package installs, which ``tools/cputime.py`` does not see.
+The CI run took 1,387 s (23 minutes) on 8 cores and 9,232 CPU seconds in
+all, against 54 minutes and about 21,600 CPU seconds before the fingers of
+the ota were merged. The budgets add up to 11,960 CPU seconds. The
+analysis time of the ngspice runs is 8,627 seconds. The rest is the flow
+and the logic benches, the layout, its DRC, LVS and extraction, the tests
+and the package installs, which ``tools/cputime.py`` does not see.
 
 13. Known limitations
 ---------------------

@@ -445,8 +445,9 @@ The findings are listed below, most severe first within each group.
        configurations simulate that netlist as the ota's extracted one.
        ``.ci/run`` prints the CPU time of the whole job and of every bench.
      - Step at tt: 46 against 216 CPU seconds, hold_error 0.0075122
-       against 0.0075198 % FS (signoff sim). CI run: see the ci-time entry
-       of the pending list and Ocosh circuit design, section 12.
+       against 0.0075198 % FS (signoff sim). The CI job: 1,387 s on 8
+       cores and 9,232 CPU seconds (CI run; Ocosh circuit design,
+       section 12).
    * - R4-1
      - major
      - switch_stress read only the bootsw devices. Its worst pair, XMGATE's
@@ -458,8 +459,9 @@ The findings are listed below, most severe first within each group.
        the tone). The bootsw kick was cut (Ocosh design failures,
        section 37). The new rows found the bias start-up nodes, CLKPD and
        clkgen's stack and phase nodes past the rails (DS-1 to DS-3).
-     - device_stress 1.924 V and device_stress_tone 1.943 V at ff_cold
-       (step, signoff sim); CI run: Ocosh circuit design, section 11.
+     - device_stress 1.749 to 1.928 V over the corners, worst at ff_cold,
+       and device_stress_tone 1.943 and 1.946 V at ff_cold with the crests
+       on rising and falling edges (CI run).
    * - R4-2
      - major
      - cmfb_tg tied both bodies to terminal A, so in park the PMOS p+ on
@@ -474,8 +476,10 @@ The findings are listed below, most severe first within each group.
        The bootsw charge device got a switched well (section 38) and the
        ota's first-stage reset one too (DS-4).
      - CMFB devices at most 7 mV forward (signoff sim). junction_forward
-       0.258 to 0.286 V over the corners, set by the top-plate switch
-       (signoff sim); CI run: Ocosh circuit design, section 11.
+       0.260 to 0.285 V and junction_forward_powerup 0.259 to 0.289 V over
+       the corners, set by the top-plate switch, ramp_junction_current at
+       most 1.80 uA (ff_hot, 10 ns ramp), and the planted fault caught
+       (CI run).
    * - R4-4
      - major
      - The output offset was stated from eight seeds (sigma 2.35 mV, worst
@@ -485,9 +489,9 @@ The findings are listed below, most severe first within each group.
        hold_error_nooffset_tt and offset_3sigma) and 8 at ss_cold and
        ff_hot. The rejection benches' bound is the mean plus four sigma,
        rounded up to 10 mV.
-     - 32 seeds at tt: mean -0.45 mV, sigma 2.24 mV, mean -7.18 and
-       +6.28 mV at three sigma (step_offset, signoff sim); CI run: Ocosh
-       circuit design, section 6.
+     - 32 seeds at tt: mean +0.61 mV, sigma 1.97 mV, -5.30 and +6.52 mV
+       at three sigma about the mean (CI run; Ocosh circuit design,
+       section 6).
    * - R4-7
      - major
      - hold_loop's .noise read 132.6 instead of 209.8 uV with the whole
@@ -522,7 +526,7 @@ The findings are listed below, most severe first within each group.
      - clkgen's stack nodes and P2B rose up to 51 mV above VDD at the fast
        edges of ff_cold, 1.955 V with the VDD tone.
      - clkgen reworked at its stack and phase nodes (section 40).
-     - device_stress_tone 1.943 V at ff_cold (step, signoff sim).
+     - device_stress_tone 1.946 V at ff_cold (CI run).
    * - DS-4
      - major
      - The ota's first-stage reset had its isolated p-well on XN, whose
@@ -556,7 +560,8 @@ The findings are listed below, most severe first within each group.
        instead of +20 mV.
      - device_stress_tone also runs with the tone delayed 25 ns, its crests
        on falling CLK edges.
-     - device_stress_tone 1.943 V at ff_cold over both (CI run).
+     - device_stress_tone 1.943 V with the crests on rising edges and
+       1.946 V on falling ones at ff_cold (CI run).
    * - CV-3
      - major
      - PD asserted while the circuit runs is simulated by no bench. From

@@ -65,43 +65,52 @@ model_agreement compares the model with the step bench run on transistors at the
 
 | Row | Limit | Worst value | At | Margin | Source and run |
 |---|---|---|---|---|---|
-| dc_gain | >= 66 dB | 75.5 dB | ff_hot | 9.5 dB | extracted ota, ota_ol, CI run, 5 values |
-| phase_margin | >= 55 deg | 81.6 deg | ff_hot | 26.6 deg | extracted ota, hold_loop, CI run, 5 values |
-| hold_error | <= 0.1 %FS | 0.0207 %FS | ss_hot | 0.0793 %FS | extracted ota, ctrl in transistors, step, CI run, 5 values |
-| hold_error_tt | <= 0.1 %FS | 0.0075 %FS | tt | 0.0925 %FS | extracted ota, ctrl in transistors, step, CI run |
-| sfdr | >= 60 dBc | 89.4 dBc | tt | 29.4 dBc | extracted ota, ctrl in transistors, sfdr, CI run |
-| rej_vdd | >= 36 dB | 59.6 dB | tt sample 3 | 23.6 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
-| rej_gnd | >= 36 dB | 71.2 dB | tt sample 6 | 35.2 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
-| noise | <= 250 uV | 219.1 uV | ff_hot, 125 C | 30.9 uV | model (estimate from .noise and kT/C), extracted ota blocks, CI run, 5 values |
-| power | <= 12 mW | 7.65 mW | tt | 4.35 mW | extracted ota, ctrl in transistors, sfdr, CI run |
-| model_agreement | <= 0.03 %FS | 0.0064 %FS | ss_hot | 0.0236 %FS | model against the step bench, extracted ota, CI run, 5 values |
-| switch_stress | <= 1.95 V | 1.9437 V | ff_cold | 0.0063 V | extracted ota, ctrl in transistors, step, CI run, 5 values |
-| cm_phase_margin | >= 45 deg | 55.1 deg | ss_cold | 10.1 deg | extracted ota (first-stage loop on the schematic core), cm_loop, CI run, 5 values |
-| startup | <= 0.1 %FS | 0.0140 %FS | ff_hot tramp 1e-08 | 0.0860 %FS | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
-| logic_bench | = 0 | 0 | no corner | 0 | RTL, Icarus, logic, CI run |
-| logic_checks | >= 200 | 13318 | no corner | 13118 | RTL, Icarus, logic, CI run |
-| logic_reset | = 0 | 0 | no corner | 0 | RTL, Icarus, logic, CI run |
-| flow_violations | = 0 | 0 | no corner | 0 | routed ctrl, flow, CI run |
-| flow_setup | >= 0 ns | 37.386 ns | no corner | 37.386 ns | routed ctrl, slow and fast with 5 % derate, flow, CI run |
-| flow_hold | >= 0 ns | 0.204 ns | no corner | 0.204 ns | routed ctrl, slow and fast with 5 % derate, flow, CI run |
-| sfdr_model (stretch) | >= 66 dBc | 117.9 dBc | tt | 51.9 dBc | model, extracted ota blocks, CI run |
-| rej_vdd_45m (stretch) | >= 30 dB | 46.3 dB | tt sample 8 | 16.3 dB | extracted ota, ctrl in transistors, rej_vdd, CI run, 8 values |
-| rej_gnd_45m (stretch) | >= 30 dB | 64.6 dB | tt sample 6 | 34.6 dB | extracted ota, ctrl in transistors, rej_gnd, CI run, 8 values |
-| hold_error_nooffset (own) | <= 0.1 %FS | 0.0160 %FS | ff_hot sample 3 | 0.0840 %FS | extracted ota, ctrl in transistors, step_offset, CI run, 24 values |
-| cm_recovery (own) | <= 30 mV | 16.0 mV | ss_hot | 14.0 mV | extracted ota, ctrl in transistors, cm_kick, CI run, 5 values |
-| reset_residue (own) | <= 1.2 mV | 0.090 mV | ss_cold | 1.110 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
-| top_plate_settling (own) | <= 0.3 mV | 0.162 mV | ff_hot | 0.138 mV | extracted ota, ctrl in transistors, step, CI run, 5 values |
-| noise_estimate (own) | <= 250 uV | 219.1 uV | ff_hot, 125 C, 1.89 V | 30.9 uV | extracted ota, hold_loop, CI run, 10 values |
-| out_cm_op (own) | 0.87 to 0.93 V | 0.8923 V | ss_cold | 0.0223 V | extracted ota, hold_loop, CI run, 5 values |
-| ready_hold_error (own) | <= 0.1 %FS | 0.0202 %FS | ss_hot tramp 1e-08 | 0.0798 %FS | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
-| ready_cm_error (own) | <= 30 mV | 13.2 mV | ss_cold tramp 1e-06 | 16.8 mV | extracted ota, ctrl in transistors, powerup, CI run, 10 values |
-| ctrl_run_delay (own) | >= 8 cycles | 10 cycles | ff_cold | 2 cycles | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
-| ctrl_rdy_delay (own) | = 2 cycles | 2 cycles | tt | 0 cycles | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
-| ctrl_parked (own) | <= 0.18 V | 0.0768 V | ss_cold | 0.1032 V | ctrl alone on transistors, ctrl_gates, CI run, 5 values |
+| dc_gain | >= 66 dB | 75.449 dB | ff_hot | 9.449 dB | extracted ota, other blocks schematic, ota_ol, CI run, 5 runs |
+| phase_margin | >= 55 deg | 81.972 deg | ff_hot | 26.97 deg | extracted ota, other blocks schematic, hold_loop, CI run, 5 runs |
+| hold_error | <= 0.1 %FS | 0.020122 %FS | ss_hot | 0.07988 %FS | extracted ota, other blocks schematic, step, CI run, 5 runs |
+| hold_error_tt | <= 0.1 %FS | 0.0075411 %FS | tt | 0.09246 %FS | extracted ota, other blocks schematic, step, CI run, 1 run |
+| sfdr | >= 60 dBc | 97.28 dBc | tt | 37.28 dBc | extracted ota, other blocks schematic, sfdr, CI run, 1 run |
+| rej_vdd | >= 36 dB | 60.353 dB | tt ftone 5 MHz sample 5 | 24.35 dB | extracted ota, other blocks schematic, rej_vdd, CI run, 8 runs |
+| rej_gnd | >= 36 dB | 67.283 dB | tt ftone 5 MHz sample 6 | 31.28 dB | extracted ota, other blocks schematic, rej_gnd, CI run, 8 runs |
+| noise | <= 250 uV | 218.59 uV | ff_cold | 31.41 uV | model, model, CI run, 5 runs |
+| power | <= 12 mW | 7.6669 mW | tt | 4.333 mW | extracted ota, other blocks schematic, sfdr, CI run, 1 run |
+| model_agreement | <= 0.03 %FS | 0.0054348 %FS | ss_hot | 0.02457 %FS | model, model, CI run, 5 runs |
+| switch_stress | <= 1.95 V | 1.9233 V | ff_hot | 0.0267 V | extracted ota, other blocks schematic, step, CI run, 5 runs |
+| cm_phase_margin | >= 45 deg | 55.081 deg | ss_cold | 10.08 deg | extracted ota, other blocks schematic, cm_loop, CI run, 5 runs |
+| startup | <= 0.1 %FS | 0.020469 %FS | ss_hot tramp 1 us | 0.07953 %FS | extracted ota, other blocks schematic, powerup, CI run, 10 runs |
+| logic_bench | <= 0 | 0 | tt | 0 | RTL, logic, CI run, 1 run |
+| logic_checks | >= 200 | 13318 | tt | 1.312e+04 | RTL, logic, CI run, 1 run |
+| logic_reset | <= 0 | 0 | tt | 0 | RTL, logic, CI run, 1 run |
+| flow_violations | <= 0 | 0 | tt | 0 | routed layout, flow, CI run, 1 run |
+| flow_setup | >= 0 ns | 37.386 ns | tt | 37.39 ns | routed layout, flow, CI run, 1 run |
+| flow_hold | >= 0 ns | 0.204 ns | tt | 0.204 ns | routed layout, flow, CI run, 1 run |
+| sfdr_model (stretch) | >= 66 dBc | 117.53 dBc | tt | 51.53 dBc | model, model, CI run, 1 run |
+| rej_vdd_45m (stretch) | >= 30 dB | 53.364 dB | tt ftone 45 MHz sample 5 | 23.36 dB | extracted ota, other blocks schematic, rej_vdd, CI run, 8 runs |
+| rej_gnd_45m (stretch) | >= 30 dB | 60.393 dB | tt ftone 45 MHz sample 6 | 30.39 dB | extracted ota, other blocks schematic, rej_gnd, CI run, 8 runs |
+| hold_error_nooffset (own) | <= 0.1 %FS | 0.015206 %FS | ff_hot sample 4 | 0.08479 %FS | extracted ota, other blocks schematic, step_offset, CI run, 16 runs |
+| hold_error_nooffset_tt (own) | <= 0.1 %FS | 0.01076 %FS | tt sample 3 | 0.08924 %FS | extracted ota, other blocks schematic, step_offset, CI run, 32 runs |
+| offset_3sigma (own) | -10 to 10 mV | 6.5198 mV | tt 3sigma of 32 samples | 3.48 mV | extracted ota, other blocks schematic, step_offset, CI run, 2 runs |
+| cm_recovery (own) | <= 30 mV | 17.837 mV | ss_hot | 12.16 mV | extracted ota, other blocks schematic, cm_kick, CI run, 5 runs |
+| reset_residue (own) | <= 1.2 mV | 0.15139 mV | ss_cold | 1.049 mV | extracted ota, other blocks schematic, step, CI run, 5 runs |
+| top_plate_settling (own) | <= 0.3 mV | 0.1882 mV | ff_hot | 0.1118 mV | extracted ota, other blocks schematic, step, CI run, 5 runs |
+| noise_estimate (own) | <= 250 uV | 218.59 uV | ff_cold | 31.41 uV | extracted ota, other blocks schematic, hold_loop, CI run, 10 runs |
+| out_cm_op (own) | 0.87 to 0.93 V | 0.89242 V | ss_cold | 0.02242 V | extracted ota, other blocks schematic, hold_loop, CI run, 5 runs |
+| ready_hold_error (own) | <= 0.1 %FS | 0.02039 %FS | ss_hot tramp 1 us | 0.07961 %FS | extracted ota, other blocks schematic, powerup, CI run, 10 runs |
+| ready_cm_error (own) | <= 30 mV | 12.696 mV | ss_cold tramp 0.01 us | 17.3 mV | extracted ota, other blocks schematic, powerup, CI run, 10 runs |
+| ctrl_run_delay (own) | >= 8 cycles | 10 cycles | tt | 2 cycles | schematic (ctrl gate netlist on transistors), ctrl_gates, CI run, 5 runs |
+| ctrl_rdy_delay (own) | exactly 2 cycles | 2 cycles | tt |  | schematic (ctrl gate netlist on transistors), ctrl_gates, CI run, 5 runs |
+| ctrl_parked (own) | <= 0.18 V | 0.076841 V | ss_cold | 0.1032 V | schematic (ctrl gate netlist on transistors), ctrl_gates, CI run, 5 runs |
+| device_stress (own) | <= 1.95 V | 1.9283 V | ff_cold | 0.0217 V | extracted ota, other blocks schematic, step, CI run, 5 runs |
+| device_stress_tone (own) | <= 1.95 V | 1.9456 V | ff_cold ttone 2.5e-08 vtone 0.02 | 0.0044 V | extracted ota, other blocks schematic, step, CI run, 2 runs |
+| junction_forward (own) | <= 0.3 V | 0.28544 V | ss_hot | 0.01456 V | extracted ota, other blocks schematic, step, CI run, 5 runs |
+| junction_forward_powerup (own) | <= 0.3 V | 0.28936 V | ss_hot tramp 0.01 us | 0.01064 V | extracted ota, other blocks schematic, powerup, CI run, 10 runs |
+| ramp_junction_current (own) | <= 10 uA | 1.796 uA | ff_hot tramp 0.01 us | 8.204 uA | extracted ota, other blocks schematic, powerup, CI run, 10 runs |
 
-Every row is met. What is still open (the CI time) is listed in `signoff/pending`, which CI
-prints. The drawn ota is also signed off alone in
-`signoff/ota.toml`: its DRC (KLayout and Magic), LVS (netgen) and extraction pass, and the row ota_dc_gain reads 75.5 dB at worst (ff_hot, 20 uA bench bias) against 66 dB. The cell is 175 by 203 um (35,601 um2) with 3,770 fF of wiring capacitance. These come from the same CI run.
+Every row is met, and `signoff/pending`, which CI prints, is empty. The drawn ota is also
+signed off alone in `signoff/ota.toml`: its DRC (KLayout and Magic), LVS (netgen) and
+extraction pass, and the row ota_dc_gain reads 75.4 dB at worst (ff_hot, 20 uA bench bias)
+against 66 dB. These come from the same CI run. The logic and flow rows run at no corner,
+and the table places them at tt only because the sign-off files them there.
 
 ## 3. Set-up and use
 
@@ -117,8 +126,9 @@ make test
 `make test` runs the pytest tests of the project's own measurements, builds the ota layout
 (`make layout`), runs `signoff run` on `signoff/ocosh.toml` (the whole circuit at every
 corner) and on `signoff/ota.toml` (the drawn ota: DRC, LVS, extraction and its own row), and
-prints `signoff/pending`. The CI job took 54 minutes on 8 cores with one job a core (CI run),
-within CI's 120-minute limit but over its 30-minute aim (pending entry ci-time). `make char` remakes the sizing tables in `char/tables`, and
+prints `signoff/pending`. The CI job took 23 minutes on 8 cores with one job a core and
+9,232 CPU seconds in all (CI run), within its 30-minute and 12,000-second aims, so that a
+2-core machine still finishes inside CI's 120-minute limit. `make char` remakes the sizing tables in `char/tables`, and
 `make crossings` reruns the crossing benches outside CI and rewrites `doc/crossings.rst`.
 `make logic-bench` runs ctrl's Icarus testbenches, `make flow` its OpenROAD flow, and
 `make ctrl-spice` copies the flow's gate netlist to `netlist/ctrl.spice`. `make plots` remakes
