@@ -1217,9 +1217,16 @@ nodes of their series stacks hold only overlap capacitance and were kicked
 up to 0.4 V past the rails in simulation, which says nothing of the
 silicon. Their ports are read wherever a device of the IP touches them.
 
+In the CI run device_stress reads 1.749 to 1.928 V over the corners,
+worst at ff_cold, and device_stress_tone 1.943 and 1.946 V with the crests
+on rising and on falling edges. junction_forward reads 0.260 to 0.285 V and
+junction_forward_powerup 0.259 to 0.289 V, both set by the top-plate
+switch, whose well ties leave the least margin.
+
 The powerup run also prints ramp_junction_ua, the largest forward junction
 current of any MOS junction while VDD ramps up to 1.71 V, and the own row
-ramp_junction_current holds it to 10 uA. Some junctions must conduct then,
+ramp_junction_current holds it to 10 uA, which it meets with at most
+1.80 uA (ff_hot, 10 ns ramp, CI run). Some junctions must conduct then,
 because a well or plate that trails VDD is charged through them. The well
 diodes are left out of the current, because in a transient ngspice's diode
 current carries the junction's charging current too, and they are read by
