@@ -404,10 +404,13 @@ falls, which is 650 to 700 ns after PD falls at 20 MHz.
 The first valid hold starts at the first falling CLK edge after RDY rises,
 and its output is valid in the hold window of section 3.1. The step, sfdr,
 power-up and rejection testbenches judge only holds that start after RDY.
-With the clocks parked, the ota's VBCM settles to 0.1 mV of its final level
+With the clocks parked, the ota's VBCM settled to 0.1 mV of its final level
 459 ns after EN_BIAS at ss_hot, the slowest corner, and the bias current
-within 190 ns at every corner, which sets RUN at 10 cycles (500 ns at
-20 MHz).
+within 190 ns at every corner, which set RUN at 10 cycles (500 ns at
+20 MHz). Those runs predate the rework of the bias start-up (Ocosh design
+failures, section 32) and were not made again, and the first holds after
+RDY meet their rows at every corner with the present start-up (rows
+ready_hold_error and ready_cm_error, CI run).
 
 7.3 Clock range
 ~~~~~~~~~~~~~~~
@@ -429,9 +432,9 @@ up, comes before RDY and is not valid (50 % FS in that run). Below about
 The curve below is the powerup testbench at tt with a 10 ns supply ramp from
 0 V, every node at 0 V at the start, and PD released 50 ns after the ramp.
 It shows VDD, EN_BIAS, RUN and RDY and the two outputs. Before RUN the
-outputs are joined by the output reset at a common mode near 0.3 V. Once the
-phases run, the common mode moves to VCM within a few cycles and the outputs
-follow the full-scale square-wave input.
+outputs are joined by the output reset and held on VCM by the CMFB's park
+gates, and they dip by about 0.2 V while the bias starts. Once the phases
+run, the outputs follow the full-scale square-wave input.
 
 The figures of the same run are listed below.
 
@@ -444,15 +447,15 @@ The figures of the same run are listed below.
    * - RDY after PD falls
      - 690.4 ns
    * - Hold error of the first hold after RDY
-     - 0.0075 % FS
+     - 0.0066 % FS
    * - Output CM error in that hold
-     - 10.2 mV
+     - 7.0 mV
    * - Hold error of the first hold 1.5 us after VDD is up (startup row)
-     - 0.0073 % FS
+     - 0.0062 % FS
 
-In the step runs of the same CI run, RDY rose 670.4 to 670.6 ns after PD
+In the step runs of the same CI run, RDY rose 670.3 to 670.6 ns after PD
 fell at every corner, and the output CM error in the three judged holds
-after RDY was 4.4 to 13.1 mV. In the CI run of the circuit before ctrl was
+after RDY was 1.3 to 12.2 mV. In the CI run of the circuit before ctrl was
 added, which released the clocks together with the bias, it was up to
 50.3 mV.
 
@@ -497,30 +500,31 @@ figure of each corner, with ctrl in the circuit.
      - ff_hot
    * - Hold error, 18 to 24.5 ns (% FS)
      - 0.0075
-     - 0.0207
-     - 0.0076
-     - 0.0089
-     - 0.0141
+     - 0.0201
+     - 0.0063
+     - 0.0082
+     - 0.0143
    * - Error at 10 ns (% FS)
-     - 0.079
-     - 1.47
-     - 0.349
-     - 0.0106
-     - 0.0230
+     - 0.095
+     - 1.56
+     - 0.372
+     - 0.0083
+     - 0.0274
    * - Switch stress (V)
-     - 1.8533
-     - 1.7618
-     - 1.7676
-     - 1.9437
-     - 1.9342
+     - 1.8307
+     - 1.7493
+     - 1.7443
+     - 1.9222
+     - 1.9234
 
 8.2 Held-output spectrum
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The spectrum below is taken from the 64 held samples of the sfdr testbench
 at tt, read 18 ns after each hold edge, with a full-scale sine at 31/64 of
-20 MS/s. The dashed line is the specification's 60 dBc. The run gave 89.4 dBc, with
-the largest spur in bin 2, and 7.65 mW of supply power over the record.
+20 MS/s. The dashed line is the specification's 60 dBc. The run gave
+97.3 dBc, with the largest spur in bin 29, and 7.67 mW of supply power over
+the record.
 
 .. figure:: sfdr_spectrum.png
    :width: 90 %
@@ -539,8 +543,8 @@ the top plates are reset in every track, and adds the sampled 2kT/(beta Cs)
 (Ocosh circuit design, section 5). ngspice has no periodic noise analysis,
 so this is an estimate.
 
-The curves integrate from 1 MHz to 145 uV at tt and 171 uV at ss_hot. With
-the sampled 2kT/(beta Cs) the estimate is 176.5 uV at tt and 202.8 uV at
+The curves integrate from 1 MHz to 145 uV at tt and 172 uV at ss_hot. With
+the sampled 2kT/(beta Cs) the estimate is 176.5 uV at tt and 203.3 uV at
 ss_hot (noise_estimate, CI run).
 
 .. figure:: hold_noise.png
