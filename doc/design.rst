@@ -1340,4 +1340,13 @@ schematic's and the extraction's devices, because ngspice has no periodic
 noise analysis. The model's slewing is faster than the transistors', so its
 errors at 10 and 14 ns are about half of the step bench's at ss_hot.
 
-The output offset (about 2.4 mV rms) is not trimmed.
+The output offset (about 2.0 mV rms at tt) is not trimmed.
+
+The device ratings are met with little margin: device_stress_tone reads
+1.946 V against 1.95 V at ff_cold, and the junction rows 0.289 V against
+0.3 V, set by the top-plate switch's well ties. Both are read from
+simulations, which carry no parasitic bipolar and, for ctrl's standard
+cells, no junction areas, so those cells are left out of the rows. No bench
+of the sign-off raises PD while the circuit runs. A copy of the step deck
+that did, run outside the sign-off, read 1.948 V at most (Ocosh design
+failures, section 42).
