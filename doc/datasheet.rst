@@ -583,3 +583,10 @@ given.
 - The clock range is judged at 20 MHz by every row and at 1 MHz by one
   power-up run (section 7.3). Other clock rates were not simulated.
 - The output offset is not trimmed (section 6).
+- No testbench of the sign-off raises PD while the circuit runs. A copy of
+  the step testbench that did, in a hold at ff_cold, met the device ratings
+  (Ocosh design failures, section 42).
+- The device-rating rows leave out ctrl's standard cells, whose PDK
+  netlists carry no junction areas, and the models hold no parasitic
+  bipolar, so substrate injection from a forward junction is not simulated
+  (section 4).
