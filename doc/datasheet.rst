@@ -575,10 +575,10 @@ given.
   64 samples are left to the model.
 - The crossings outside the five corners (Ocosh crossings) are run outside
   CI with ``make crossings``, each block's shortest testbench once, with
-  ctrl in the whole circuit. Every row holds at every crossing; the input
-  switch reads 1.9435 V at ff with high passives, -40 C and 1.89 V, where
-  the first hold after PD had reached 1.960 V before ctrl held the clocks
-  until the bias settled (Ocosh design review, RV-1). The crossings are
+  ctrl in the whole circuit. In the run of this revision no row that those
+  testbenches judge was missed at a crossing. The device stress reads at
+  most 1.946 V and the forward junction bias at most 0.297 V, both at ff
+  with high passives and 1.89 V, against 1.95 and 0.3 V. The crossings are
   not part of the sign-off.
 - The clock range is judged at 20 MHz by every row and at 1 MHz by one
   power-up run (section 7.3). Other clock rates were not simulated.

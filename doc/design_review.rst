@@ -386,9 +386,10 @@ The findings are listed below, most severe first within each group.
        1.7612 V at 1.71 V and 1.9405 V at 1.89 V, the latter the steady
        hold stress that ff_cold also shows, both at the step bench's
        earlier tolerance (Ocosh design failures, section 31). The whole
-       crossing table was then run again with ctrl and the present step
-       bench (make crossings): 1.9435 V at 1.89 V, and every row holds at
-       every crossing (Ocosh crossings, section 3).
+       crossing table was then run again with ctrl and the step bench of
+       that time (make crossings): 1.9435 V at 1.89 V. In the crossing run
+       of this revision it reads 1.9226 V there, and device_stress, which
+       reads every device, 1.9283 V (CV-1).
    * - RV-2
      - minor
      - The switch_stress margin is 9 mV at ff_cold, set by XMGATE, not the
@@ -552,7 +553,10 @@ The findings are listed below, most severe first within each group.
        at the corners.
      - The crossing tables carry device_stress_v and junction_forward_v,
        and ``make crossings`` was run again on this revision.
-     - Ocosh crossings (make crossings of this revision).
+     - make crossings of this revision: 37 runs with no missed row. The
+       device stress reads at most 1.946 V (ff, high passives, -40 C, tone
+       on falling edges) and the forward junction bias at most 0.297 V
+       (ff, high passives, 125 C), against 1.95 and 0.3 V (Ocosh crossings).
    * - CV-2
      - minor
      - The tone row put its crests on rising CLK edges only, so kicks at the
