@@ -520,20 +520,21 @@ The findings are listed below, most severe first within each group.
      - minor
      - CLKPD fell 0.2 V below VSS at the clock edges behind a minimum
        inverter.
-     - 4 and 8 um inverter (section 33).
+     - 4 and 8 um inverter (Ocosh design failures, section 33).
      - CLKPD within 21 mV of VSS at ff_cold (step deck run again).
    * - DS-3
      - major
      - clkgen's stack nodes and P2B rose up to 51 mV above VDD at the fast
        edges of ff_cold, 1.955 V with the VDD tone.
-     - clkgen reworked at its stack and phase nodes (section 40).
+     - clkgen reworked at its stack and phase nodes (Ocosh design
+       failures, section 40).
      - device_stress_tone 1.946 V at ff_cold (CI run).
    * - DS-4
      - major
      - The ota's first-stage reset had its isolated p-well on XN, whose
        junction on XP was 0.33 V forward while the first stage slewed at
        ss_cold.
-     - Switched well WR1 (section 39).
+     - Switched well WR1 (Ocosh design failures, section 39).
      - Worst junction inside the ota 0.064 V (step deck run again at
        ss_cold); ota.toml SIGNOFF PASS with the new devices (signoff run).
    * - DS-5
