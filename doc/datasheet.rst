@@ -419,7 +419,8 @@ CLK may run from 1 to 20 MHz. The sequence is counted in clock cycles, so
 the time from EN_BIAS to RUN grows as the clock slows (500 ns at 20 MHz and
 10 us at 1 MHz) and is never shorter than the settling that it covers. RDY
 therefore keeps its meaning over the whole range. The powerup testbench was
-run once at 1 MHz (ss_hot, tramp 10 ns, ``signoff sim`` with period 1 us,
+run once at 1 MHz, on an earlier revision before the bias start-up rework
+and not again since (ss_hot, tramp 10 ns, ``signoff sim`` with period 1 us,
 ota extracted, ctrl in transistors): RDY rose 13.94 us after PD fell, and
 the first hold after it was within 0.0065 % FS with 11.3 mV of output CM
 error. At that clock the startup row's sample, 1.5 us after the supply is
