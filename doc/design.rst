@@ -109,7 +109,8 @@ on the rails, so no junction is forward biased in any state. The sense
 gates are 8 and 16 um and the refresh gates 2 and 4 um wide, twice the
 widths that bodies on the driven terminal needed, because rail bodies
 doubled the mid-rail resistance at ss, -40 C, 1.71 V (a 1 and 2 um gate
-reads 10.5 against 5.4 kohm at 0.9 V). With bodies on the driven terminal,
+reads 10.5 against 5.4 kohm at 0.9 V, a sweep of the gate alone on the
+schematic). With bodies on the driven terminal,
 the PMOS p+ on the sense plates was up to 0.88 V forward over an n-well on
 an output while parked (Ocosh design failures, section 36).
 
@@ -146,7 +147,8 @@ difference. An lvt NMOS inside the ota, 96 um wide, therefore also joins XP
 and XN while P1E is high. It sits in an isolated p-well of its own, WR1,
 which two 1 um lvt NMOS join to XP and XN while P1E is high and a 1 um PMOS
 pulls toward VSS in hold, where it rests at 0.51 to 0.57 V, under XP and
-XN at 0.67 V or more (ss_cold). With the well on XN, XN rose up to 0.34 V above
+XN at 0.67 V or more (step deck at ss_cold run again with the sign-off's
+ngspice settings, ota extracted, other blocks on the schematic). With the well on XN, XN rose up to 0.34 V above
 XP as the first stage slewed at the start of a hold, and the well's junction
 on XP was 0.33 V forward (Ocosh design failures, section 39). The second stage turns this
 switch's resistance into a Miller capacitance of about gm2 R Cc2 on the
@@ -183,8 +185,11 @@ bottom plate at VSS until the gate is up. A 13 fF MOS load holds the kick
 that P1's rising edge puts on the gate drive GX to about 20 mV, and a narrow
 discharge device with a dummy limits the gate's sag below VSS at the start
 of track to about 33 mV. The largest voltage across a bootsw device is then
-1.923 V at 1.89 V and -40 C, and 1.943 V with the 20 mV supply tone (step,
-signoff sim), shared by that sag and the overshoot of P1B from clkgen.
+1.922 V at ff_cold and 1.923 V at ff_hot (switch_stress, CI run, ota
+extracted, other blocks on the schematic). In a run before clkgen's edges
+were reworked it read 1.943 V at ff_cold with the 20 mV supply tone (a copy
+of the step deck, signoff sim), shared by that sag and the overshoot of P1B
+from clkgen.
 
 The other switches pass mid-rail levels and are lvt devices. Those of the
 sampling side and the output reset take switched well ties, and the CMFB
