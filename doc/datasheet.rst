@@ -27,8 +27,9 @@ The main features are listed below.
 - Hold error below 0.1 % FS from 18 to 24.5 ns after a full-scale step, at
   every corner, with the output offset (section 6) excluded.
 - Bootstrapped input switches in switched isolated p-wells, and no terminal
-  pair of any device of the IP beyond the 1.95 V rating of the 1.8 V
-  devices (section 4).
+  pair of any device of the analog blocks beyond the 1.95 V rating of the
+  1.8 V devices (section 4). ctrl's standard cells are not within it,
+  because an inner node of a flip-flop swings past the rails at clock edges.
 - Switched-capacitor output CMFB and a continuous-time first-stage CM loop.
 - Constant-gm and threshold bias references with their own start-up.
 - A power-up sequencer (ctrl) that enables the bias first, releases the
@@ -104,7 +105,9 @@ subcircuit. Every logic pin is 1.8 V CMOS.
    * - PD
      - input
      - Power-down, active high and asynchronous. High turns the bias off,
-       parks the phases and clears RDY.
+       parks the phases and clears RDY. PD must be high while VDD ramps and
+       until VDD is within its range. ctrl has no power-on reset, so with PD
+       low at power-up RDY can be high before the held samples are valid.
    * - OUTP
      - output
      - Positive held output, 1 pF load
@@ -391,6 +394,10 @@ at once, asynchronously, and RDY falls with it.
 
 7.2 Power-up
 ~~~~~~~~~~~~
+
+PD must be high while VDD ramps and until VDD is within its range. ctrl has
+no power-on reset, so with PD low at power-up RDY can be high before the
+held samples are valid.
 
 After VDD is up, PD is released. Its fall passes a two-stage synchroniser,
 whose second stage is EN_BIAS, so EN_BIAS rises at the second rising CLK edge.

@@ -545,6 +545,12 @@ The findings are listed below, most severe first within each group.
      - Not fixed. It lasts only while parked, before RDY, and is stated in
        the design notes (Ocosh circuit design, section 4).
      - powerup at ss_cold and ff_hot (signoff sim).
+   * - DS-6
+     - minor
+     - The datasheet claimed the 1.95 V rating for ctrl's standard cells too,
+       and did not say that PD must be high while VDD ramps.
+     - Narrowed and added (Ocosh datasheet, sections 1, 2 and 7.2).
+     - None; documents only.
    * - CV-1
      - major
      - The crossing runs predate every repair of R4 and DS, the datasheet

@@ -42,7 +42,7 @@ The top-level ports are listed below.
 | INP, INN | input | differential input, VCM +-0.3 V a side |
 | VCM | input | common-mode reference, 0.9 V |
 | CLK | input | 1 to 20 MHz clock, high for track; the sample is taken at its falling edge |
-| PD | input | power-down; high parks the clocks and turns the bias off at once |
+| PD | input | power-down; high parks the clocks and turns the bias off at once; must be high while VDD ramps, as ctrl has no power-on reset (Ocosh datasheet, section 7.2) |
 | OUTP, OUTN | output | held output, valid from 18 to 24.5 ns after the falling edge of CLK |
 | RDY | output | high from the 14th rising CLK edge after PD falls; every hold that begins after it is valid |
 
