@@ -31,11 +31,10 @@ MOS = re.compile(r"^sky130_fd_pr__(special_)?(?P<type>[np])fet_")
 DIODE = re.compile(r"^sky130_fd_pr__(model__parasitic__)?diode_")
 KIT = re.compile(r"^sky130_fd_pr__")
 
-# The kit's standard cells are left out. Their netlists carry no junction
-# areas and no wiring, so inner nodes of their series stacks hold only
-# overlap capacitance and are kicked up to 0.4 V past the rails in
-# simulation, which says nothing of the silicon. Their ports are still read
-# wherever a device of the IP touches them.
+# The kit's standard cells are left out: their netlists carry no junction
+# areas, and inner nodes of their flip-flops swing past the rails at clock
+# edges, so the cells are not claimed within the rating. Their ports are
+# still read wherever a device of the IP touches them.
 STANDARD_CELL = re.compile(r"^sky130_fd_sc_")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 

@@ -27,9 +27,10 @@ The main features are listed below.
 - Hold error below 0.1 % FS from 18 to 24.5 ns after a full-scale step, at
   every corner, with the output offset (section 6) excluded.
 - Bootstrapped input switches in switched isolated p-wells, and no terminal
-  pair of any device of the analog blocks beyond the 1.95 V rating of the
-  1.8 V devices (section 4). ctrl's standard cells are not within it,
-  because an inner node of a flip-flop swings past the rails at clock edges.
+  pair of any device of the blocks other than ctrl beyond the 1.95 V rating
+  of the 1.8 V devices (section 4). ctrl's standard cells are not within
+  it, because an inner node of a flip-flop swings past the rails at clock
+  edges.
 - Switched-capacitor output CMFB and a continuous-time first-stage CM loop.
 - Constant-gm and threshold bias references with their own start-up.
 - A power-up sequencer (ctrl) that enables the bias first, releases the

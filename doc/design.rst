@@ -1217,11 +1217,10 @@ through ``benches/stress.inc`` before their transient, save those nets and
 write them to ``stress.raw``, which the same script reads back as the
 bench's post script. A block that is drawn later is read from its own
 extraction with no list to edit. The kit's standard cells of ctrl are left
-out. Their netlists carry no junction areas and no wiring, so the inner
-nodes of their series stacks hold only overlap capacitance. Those nodes were
-kicked up to 0.4 V past the rails in simulation, and the cells are not
-claimed within the rating (Ocosh datasheet, section 1). Their ports are
-read wherever a device of the IP touches them.
+out. Their netlists carry no junction areas, and inner nodes of their
+flip-flops swing past the rails at clock edges in simulation, so the cells
+are not claimed within the rating (Ocosh datasheet, section 1). Their ports
+are read wherever a device of the IP touches them.
 
 In the CI run device_stress reads 1.749 to 1.928 V over the corners,
 worst at ff_cold, and device_stress_tone 1.943 and 1.946 V with the crests
